@@ -1,0 +1,126 @@
+"""Waveform measurements shared by the whole-converter benches."""
+
+import math
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    """A record that can't give the figure asked of it."""
+
+
+class NeverSettled(MeasureError):
+    """The circuit never did what the figure measures, in a record that is whole."""
+
+
+def read_wrdata(path, names):
+    """Columns of an ngspice wrdata file as {name: array}, with the time as 'time'.
+
+    wrdata writes a time column before every vector; the first one is kept.
+    """
+    try:
+        table = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise MeasureError(f"{path}: {error}") from None
+    if table.shape[1] != 2 * len(names) or table.shape[0] < 2:
+        raise MeasureError(f"{path}: {table.shape[1]} columns for {len(names)} vectors")
+    columns = {"time": table[:, 0]}
+    for index, name in enumerate(names):
+        columns[name] = table[:, 2 * index + 1]
+    if np.any(np.diff(columns["time"]) < 0):
+        raise MeasureError(f"{path}: time runs backwards")
+    return columns
+
+
+def value_at(time, wave, when):
+    if not time[0] <= when <= time[-1]:
+        raise MeasureError(f"{when:.4g} s lies outside the record ({time[0]:.4g} to {time[-1]:.4g} s)")
+    return float(np.interp(when, time, wave))
+
+
+def logic_at(time, wave, when, supply):
+    """A digital output read as 0 or 1; a level between 20% and 80% of the supply is no value."""
+    level = value_at(time, wave, when)
+    if level < 0.2 * supply:
+        return 0
+    if level > 0.8 * supply:
+        return 1
+    raise MeasureError(f"a logic output sits at {level:.3f} V at {when:.4g} s")
+
+
+def code_at(columns, when, supply, width=10):
+    """The output code, offset binary, from CODE0 (LSB) to CODE9."""
+    return sum(logic_at(columns["time"], columns[f"code{bit}"], when, supply) << bit for bit in range(width))
+
+
+def fit_error(inputs, codes):
+    """Worst distance in LSB of the codes from their least-squares straight line against the input."""
+    inputs, codes = np.asarray(inputs, float), np.asarray(codes, float)
+    if len(inputs) != len(codes) or len(inputs) < 3:
+        raise MeasureError("a line fit needs three or more input and code pairs")
+    if not (np.all(np.isfinite(inputs)) and np.all(np.isfinite(codes))):
+        raise MeasureError("an input or code is not finite")
+    slope, offset = np.polyfit(inputs, codes, 1)
+    if slope <= 0:
+        raise MeasureError(f"the codes fall as the input rises (slope {slope:.4g} per volt)")
+    return float(np.max(np.abs(codes - (slope * inputs + offset)))), float(slope), float(offset)
+
+
+def average_power(time, currents, volts, start, stop):
+    """Mean power in W over [start, stop] of pin currents (into the pins, A) at their pin voltages."""
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"the window {start:.4g} to {stop:.4g} s lies outside the record")
+    inside = (time >= start) & (time <= stop)
+    grid = np.concatenate(([start], time[inside], [stop]))
+    total = 0.0
+    for current, level in zip(currents, volts):
+        samples = np.interp(grid, time, current)
+        total += level * np.trapezoid(samples, grid)
+    power = total / (stop - start)
+    if not math.isfinite(power):
+        raise MeasureError("the power is not finite")
+    return power
+
+
+def wake_time(samples, sleep, release, window=1e-6, tolerance=2.0, history=8):
+    """Time from power-down release to the first valid code that starts a run of valid codes within tolerance.
+
+    samples holds (output time, valid, code) for every clock cycle. The reference is the mean of the last
+    `history` valid codes put out before the power-down began at `sleep`. A run must hold for `window`
+    seconds and lie wholly inside the record.
+    """
+    samples = sorted(samples)
+    if not sleep < release:
+        raise MeasureError("the release comes before the power-down")
+    history_codes = [code for time, valid, code in samples if time < sleep and valid][-history:]
+    if len(history_codes) < history:
+        raise MeasureError(f"only {len(history_codes)} valid codes before the power-down, {history} needed")
+    reference = float(np.mean(history_codes))
+    after = [(time, valid, code) for time, valid, code in samples if time > release]
+    if not after:
+        raise MeasureError("no code after the release")
+    for index, (time, valid, code) in enumerate(after):
+        if not valid:
+            continue
+        if after[-1][0] < time + window:
+            break
+        run = [sample for sample in after[index:] if sample[0] <= time + window]
+        if all(ok and abs(value - reference) <= tolerance for _, ok, value in run):
+            return time - release, reference
+    raise NeverSettled(f"no valid code after the release starts {window * 1e6:g} us of codes within "
+                       f"{tolerance:g} LSB of the pre-sleep mean {reference:.2f}")
+
+
+def pin_current_sum(time, currents, start, stop):
+    """Sum of the magnitudes of each pin's mean current over [start, stop], in A.
+
+    A current that enters one reference pin and leaves by another (a ladder left on) adds instead of cancelling.
+    """
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"the window {start:.4g} to {stop:.4g} s lies outside the record")
+    inside = (time >= start) & (time <= stop)
+    grid = np.concatenate(([start], time[inside], [stop]))
+    total = 0.0
+    for current in currents:
+        total += abs(np.trapezoid(np.interp(grid, time, current), grid) / (stop - start))
+    return float(total)

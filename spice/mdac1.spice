@@ -1,0 +1,96 @@
+.subckt mdac1 VDD VSS INP INN VREFP VREFN VCM VCMI SUMP SUMN OUTP OUTN P1 P1B P1E P2D
++ Q1 Q2 Q3 Q4 Q5 Q6 CAL_EN CAL_THERM0 CAL_THERM1 CAL_THERM2 CAL_THERM3 CAL_THERM4 CAL_THERM5
++ CAL_VCM0 CAL_VCM1 CAL_VCM2 CAL_VCM3 CAL_VCM4 CAL_VCM5 CAL_VCM6 CAL_VCM7
+
+* PHASE DECODE
+XCALB CAL_EN CAL_ENB VDD VSS inv
+XCALP1 CAL_EN P1 CALP1B VDD VSS nand2
+XINEN P1B CAL_EN INEN VDD VSS nor2
+XINENB INEN INENB VDD VSS inv
+
+* BOOTSTRAPPED INPUT SWITCH GATES
+XBOOTP VDD VSS INP INEN INENB GINP mdac1_boot
+XBOOTN VDD VSS INN INEN INENB GINN mdac1_boot
+
+* UNITS
+* Unit 1 always takes VREFP and unit 8 always VREFN in amplification; units 2 to 7 follow comparators 1 to 6.
+XU1 VDD VSS SUMP SUMN INP INN GINP GINN VREFP VREFN VCM VDD VDD CAL_EN CAL_ENB CALP1B P2D CAL_VCM0 mdac1_unit
+XU2 VDD VSS SUMP SUMN INP INN GINP GINN VREFP VREFN VCM Q1 CAL_THERM0 CAL_EN CAL_ENB CALP1B P2D CAL_VCM1 mdac1_unit
+XU3 VDD VSS SUMP SUMN INP INN GINP GINN VREFP VREFN VCM Q2 CAL_THERM1 CAL_EN CAL_ENB CALP1B P2D CAL_VCM2 mdac1_unit
+XU4 VDD VSS SUMP SUMN INP INN GINP GINN VREFP VREFN VCM Q3 CAL_THERM2 CAL_EN CAL_ENB CALP1B P2D CAL_VCM3 mdac1_unit
+XU5 VDD VSS SUMP SUMN INP INN GINP GINN VREFP VREFN VCM Q4 CAL_THERM3 CAL_EN CAL_ENB CALP1B P2D CAL_VCM4 mdac1_unit
+XU6 VDD VSS SUMP SUMN INP INN GINP GINN VREFP VREFN VCM Q5 CAL_THERM4 CAL_EN CAL_ENB CALP1B P2D CAL_VCM5 mdac1_unit
+XU7 VDD VSS SUMP SUMN INP INN GINP GINN VREFP VREFN VCM Q6 CAL_THERM5 CAL_EN CAL_ENB CALP1B P2D CAL_VCM6 mdac1_unit
+XU8 VDD VSS SUMP SUMN INP INN GINP GINN VREFP VREFN VCM VSS VSS CAL_EN CAL_ENB CALP1B P2D CAL_VCM7 mdac1_unit
+
+* FEEDBACK UNITS
+* Feedback capacitors stay across the amplifier. The output short in P1 leaves them with no differential charge.
+XCFP1 SUMP OUTP sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 $ 50 fF unit, top plate on the summing node
+XCFP2 SUMP OUTP sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCFN1 SUMN OUTN sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCFN2 SUMN OUTN sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+CBFP OUTP VSS 10f $ bottom plates of two units
+CBFN OUTN VSS 10f
+
+* TOP-PLATE AND OUTPUT RESET
+XMTP SUMP P1E VCMI VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 100 ps into 0.5 pF, opens first
+XMTN SUMN P1E VCMI VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XSHORT OUTP OUTN P1 P1B VDD VSS tgate wn=2 wp=4
+CWSP SUMP VSS 8f $ wire, summing node
+CWSN SUMN VSS 8f
+CWOP OUTP VSS 15f $ wire, output to stage 2
+CWON OUTN VSS 15f
+.ends mdac1
+
+.subckt mdac1_boot VDD VSS VIN EN ENB G
+* Gate at VIN + VDD while EN is high, at VSS otherwise.
+XCB CT CB sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ 300 fF, ten times the switch gates
+CCB CB VSS 30f $ bottom plate
+XM1 CB ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM2 CT G VDD CT sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ recharges CB within P2
+XM3 G3 ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM3C G VDD G3 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ keeps M3 within VDD
+XM4 G GP CT CT sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ passes the boosted level
+XM5 GP G CB VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XM6 GP6 EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ first pull on GP
+XM6C GP VDD GP6 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XM8 GP G CT CT sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ holds M4 off
+XM9 CB G VIN VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ties CB to the input
+CWG G VSS 10f $ wire to eight switch gates
+.ends mdac1_boot
+
+.subckt mdac1_unit VDD VSS SUMP SUMN INP INN GINP GINN VREFP VREFN VCM Q CT CAL_EN CAL_ENB CALP1B P2D CAL_VCM
+* LEVEL SELECT
+XM1 CAL_EN CT N1 VDD VSS nand2
+XM2 CAL_ENB Q N2 VDD VSS nand2
+XM3 N1 N2 T VDD VSS nand2
+XTB T TB VDD VSS inv
+
+* PHASE
+* H: calibration sampling onto the level's reference; GB: reference switches off.
+XH CALP1B CAL_VCM H VDD VSS nor2
+XG P2D H GB VDD VSS nor2
+XGI GB G VDD VSS inv
+XRPB G T RPB VDD VSS nand2
+XRP RPB RP VDD VSS inv
+XRNB G TB RNB VDD VSS nand2
+XRN RNB RN VDD VSS inv
+XVB CAL_VCM CAL_VCMB VDD VSS inv
+XV CALP1B CAL_VCMB VS VDD VSS nor2
+
+* CAPACITORS
+XCP SUMP BP sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 $ 50 fF, kT/C and matching
+XCN SUMN BN sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+CBP BP VSS 5f $ bottom plate
+CBN BN VSS 5f
+
+* BOTTOM-PLATE SWITCHES
+XMINP BP GINP INP VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ eight in parallel give 200 Ohm at ss_cold
+XMINN BN GINN INN VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMRPP BP RPB VREFP VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1 kOhm, 50 ps into the unit
+XMRPN BN RP VREFN VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRNP BP RN VREFN VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRNN BN RNB VREFP VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMVP BP VS VCM VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ calibration only, whole P1 to settle
+XMVN BN VS VCM VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends mdac1_unit
