@@ -124,3 +124,24 @@ def pin_current_sum(time, currents, start, stop):
     for current in currents:
         total += abs(np.trapezoid(np.interp(grid, time, current), grid) / (stop - start))
     return float(total)
+
+
+def settle_time(time, wave, event, end, reference, band=0.02):
+    """Time after `event` from which the wave stays within `band` of `reference` up to `end`.
+
+    A wave that is outside the band at `end` has not settled, and raises NeverSettled.
+    """
+    if not time[0] <= event < end <= time[-1]:
+        raise MeasureError(f"the window {event:.4g} to {end:.4g} s lies outside the record")
+    if not reference or not math.isfinite(reference):
+        raise MeasureError(f"the reference {reference!r} can't bound a band")
+    inside = (time >= event) & (time <= end)
+    times, values = time[inside], wave[inside]
+    outside = np.abs(values - reference) > band * abs(reference)
+    if abs(value_at(time, wave, end) - reference) > band * abs(reference):
+        raise NeverSettled(f"at {end:.4g} s the wave is {value_at(time, wave, end):.4g}, not within "
+                           f"{band:.0%} of {reference:.4g}")
+    if not outside.any():
+        return 0.0
+    last = np.nonzero(outside)[0][-1]
+    return float(times[min(last + 1, len(times) - 1)] - event)

@@ -1,0 +1,21 @@
+IVERILOG ?= iverilog
+VVP      ?= vvp
+BUILD_RTL = build/rtl
+RTL       = rtl/birpipe_digital.sv
+
+.PHONY: rtl test-rtl
+
+rtl: $(BUILD_RTL)/birpipe_cosim.vvp
+
+$(BUILD_RTL)/birpipe_cosim.vvp: rtl/birpipe_cosim.sv $(RTL)
+	mkdir -p $(BUILD_RTL)
+	$(IVERILOG) -g2012 -Wall -s birpipe_cosim -o $@ rtl/birpipe_cosim.sv $(RTL)
+
+$(BUILD_RTL)/tb_birpipe_digital.vvp: rtl/tb_birpipe_digital.sv $(RTL)
+	mkdir -p $(BUILD_RTL)
+	$(IVERILOG) -g2012 -Wall -s tb_birpipe_digital -o $@ rtl/tb_birpipe_digital.sv $(RTL)
+
+test-rtl: $(BUILD_RTL)/tb_birpipe_digital.vvp
+	$(VVP) -n $< > $(BUILD_RTL)/tb_birpipe_digital.log
+	tail -n 6 $(BUILD_RTL)/tb_birpipe_digital.log
+	grep -qx PASS $(BUILD_RTL)/tb_birpipe_digital.log

@@ -1,0 +1,80 @@
+# Digital block
+
+birpipe_digital aligns the stage decisions of each conversion, corrects them with the seven stage-1 level weights, and runs the stage-1 calibration. It is plain synthesisable SystemVerilog (Icarus 13 and Yosys read_slang). birpipe_cosim wraps it for ngspice's d_cosim, and spice/digital.spice places that wrapper between XSPICE bridges.
+
+## Ports
+
+| Port | Dir | Description |
+|---|---|---|
+| clk | in | converter clock, high is P1 |
+| rst_n | in | power-on reset, asserted asynchronously, released through a two-flop synchronizer |
+| pd | in | power-down, sampled on the rising edge |
+| cal_req | in | a rising edge requests a calibration |
+| w_we, w_addr[2:0], w_wdata[12:0] | in | weight write, taken on the rising edge, address 7 ignored |
+| d1..d4[5:0], f[2:0] | in | thermometers from the analog core, bit i from comparator i, comparator 0 lowest |
+| code[9:0], code_valid | out | corrected code, offset binary, and its qualifier |
+| cal_done | out | the weights are valid |
+| w_rdata[12:0] | out | W[w_addr], 0 at address 7 |
+| cal_en, cal_therm[5:0], cal_vcm[7:0], cal_shift | out | calibration forcing of stage 1 and the flash |
+
+PD, CAL_REQ and the weight port are sampled on the rising CLK edge and must meet its setup time.
+
+## Timing
+
+Conversion n samples at the falling edge t_n. Its decisions are captured as below, and the code is registered on the falling edge three cycles after the sample.
+
+| Decision | Settles after | Captured at |
+|---|---|---|
+| D1 | fall t_n | rise t_n + 0.5T |
+| D2 | rise t_n + 0.5T | fall t_n + T |
+| D3 | fall t_n + T | rise t_n + 1.5T |
+| D4 | rise t_n + 1.5T | fall t_n + 2T |
+| F | fall t_n + 2T | rise t_n + 2.5T |
+| CODE, CODE_VALID | | fall t_n + 3T |
+
+CAL_EN, CAL_THERM and CAL_VCM for conversion n change on the rising edge at t_n - 0.5T and hold for one cycle. CAL_SHIFT for conversion n is high from t_n + 1.5T to t_n + 2.5T, around its flash decision.
+
+## Correction
+
+With D1 to D4 the popcount of each thermometer minus 3, F the popcount of f, and W the weights in quarter LSB (13-bit two's complement):
+
+CODE = clamp(((W[D1 + 3] + 4 (32 D2 + 8 D3 + 2 D4 + F - 1)) >>> 2) + 512, 0, 1023)
+
+The arithmetic shift is the floor. Out-of-range sums clamp to 0 or 1023 and never wrap. RST_N loads W_k = 512 (k - 3).
+
+## Calibration
+
+A calibration is 28 slots, one conversion each. Slot s < 24 is forced, with pass s / 12, step j = (s mod 12) / 2 + 1 and unit j + 1 sampling VCM (CAL_VCM bit j). Even slots force level j - 1 (conversion A), odd slots level j (conversion B), where level L sets CAL_THERM bits 0 to L - 1. CAL_SHIFT is set for the 12 forced conversions of the second pass. Slots 24 to 27 convert normally.
+
+Each forced conversion adds its back-end value B = 32 D2 + 8 D3 + 2 D4 + F to a sum if it is an A and subtracts it if it is a B, so the sum is that of the 12 step measurements S_j = B(A) - B(B). On the edge after slot 27 all weights are written together and CAL_DONE is set:
+
+- S4 = floor((sum + 1) / 3), the mean step in quarter LSB, equal to floor((4 sum + 6) / 12) and to round(sum / 3) since a third never ties
+- W_k = (k - 3) S4
+
+From the edge that raises CAL_EN to the edge that stores the weights is 28 cycles. The codes of the 24 forced conversions and the 3 after them are invalid, 27 in all.
+
+## Interlocks
+
+- The converter is awake on a rising edge when PD is low on that edge and on the 13 before it (settle count 14). The first valid conversion after PD falls is the one set up on the 14th rising edge with PD low.
+- A calibration is pending after RST_N and after a CAL_REQ edge with PD low. CAL_REQ is ignored while PD is high or while a calibration runs.
+- A pending calibration starts on an awake edge once no forced conversion is among the three before, so that a restart never sums stale forced conversions.
+- PD aborts a running calibration and keeps the old weights. If CAL_DONE is set, PD also clears a pending request, and the host repeats it after waking. Without valid weights the request stays pending.
+- A weight write sets W[w_addr] and CAL_DONE and cancels a pending or running calibration. It wins over a CAL_REQ on the same edge.
+- CODE_VALID is set only for a conversion that was set up awake, with no forced conversion among it and the three before, with PD low on every edge until its code, and with CAL_DONE set.
+
+## Cosimulation wrapper
+
+Icarus passes each port to d_cosim as one 32-bit word, so a port wider than 32 bits stalls the simulation. birpipe_cosim therefore has two input and two output vectors, declared in this order with ascending ranges, and the bridge list of spice/digital.spice follows the subcircuit pins in the same order.
+
+| Vector | Bits |
+|---|---|
+| control[0:20] | clk, rst_n, pd, cal_req, w_we, w_addr[0..2], w_wdata[0..12] |
+| decision[0:26] | d1[0..5], d2[0..5], d3[0..5], d4[0..5], f[0..2] |
+| result[0:24] | code[0..9], code_valid, cal_done, w_rdata[0..12] |
+| drive[0:15] | cal_en, cal_therm[0..5], cal_vcm[0..7], cal_shift |
+
+In spice/digital.spice every input has a 3 fF load and an adc_bridge with a single 0.9 V threshold, since a level between two thresholds would reach the logic as X, and an X on CLK counts as an edge. d_cosim has a 0.3 ns output delay for clock to output. Outputs leave through dac_bridge at 0 and 1.8 V with 0.2 ns edges, and the 16 calibration outputs pass through two inverters on VDD (spice/inv.spice) that stand for the output buffers. The model's sim_args holds `$ROOT/build/rtl/birpipe_cosim.vvp`, built by `make rtl`.
+
+## Testbench
+
+rtl/tb_birpipe_digital.sv drives the block from a behavioural converter (stage-1 gain error, unit mismatch, back-end offset) on the timing above, and checks every cycle against a reference sequencer. It prints `failures`, `cal_conversions` and `unknown_outputs` as figures, then a count line and PASS or FAIL. `make test-rtl` runs it, and tests/test_rtl.py also builds it with BREAK_CHECK defined, which shifts one expected value, and requires that run to fail.
