@@ -20,8 +20,8 @@ CREFN refn 0 10f $ wire
 
 * SIGNAL
 * Overdrive alternates sign every cycle and changes mid-reset, so every decision toggles Q.
-VDIF dif 0 pwl(0 {-od} 60n {-od} 60.1n {od} 160n {od} 160.1n {-od} 260n {-od} 260.1n {od}
-+ 360n {od} 360.1n {-od} 460n {-od} 460.1n {od})
+VDIF dif 0 pwl(0 {-od} 85n {-od} 85.1n {od} 185n {od} 185.1n {-od} 285n {-od} 285.1n {od}
++ 385n {od} 385.1n {-od} 485n {-od} 485.1n {od})
 BINP inpsrc 0 v={vcm+(thr+v(dif))/2}
 BINN innsrc 0 v={vcm-(thr+v(dif))/2}
 RINP inpsrc inp 200

@@ -1,0 +1,48 @@
+.subckt comparator VDD VSS INP INN REFP REFN CLK Q QB
+* INPUT FILTERS
+* Each gate has its own RC of 0.5 ns. The channel charge drawn at the strobe then comes from
+* equal local capacitors, so at the threshold the kick is the same on the signal and threshold
+* gates and cancels, whatever the source impedance (200 Ohm input, 1 kOhm tap). Without it the
+* tap's kick decided a 5 mV overdrive. Taps see the kick spread over the RC.
+XRINP INP GINP VSS sky130_fd_pr__res_high_po_0p35 l=9.1 $ 10 kOhm
+XRINN INN GINN VSS sky130_fd_pr__res_high_po_0p35 l=9.1
+XRREFP REFP GREFP VSS sky130_fd_pr__res_high_po_0p35 l=9.1
+XRREFN REFN GREFN VSS sky130_fd_pr__res_high_po_0p35 l=9.1
+* Bottom plates sit on VSS, so their parasitic loads nothing.
+XCINP GINP VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 50 fF
+XCINN GINN VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XCREFP GREFP VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XCREFN GREFN VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+
+* TAIL
+XMT TAIL CLK VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* INPUT PAIRS
+* Signal and threshold pairs share the tail. Area sets the offset, 3.1 mV sigma per device.
+XMINP DL GINP TAIL VSS sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMINN DR GINN TAIL VSS sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMREFN DL GREFN TAIL VSS sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMREFP DR GREFP TAIL VSS sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* LATCH
+XMNL OL OR DL VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.2 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ longer than minimum for matching
+XMNR OR OL DR VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.2 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMPL OL OR VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.2 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMPR OR OL VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.2 ad=0.435 as=0.435 pd=3.58 ps=3.58
+
+* PRECHARGE
+XMRL OL CLK VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRR OR CLK VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRDL DL CLK VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMRDR DR CLK VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* OUTPUT INVERTERS
+* The SR latch loads OL and OR differently in each state, which gave 5 mV of hysteresis.
+* Equal inverters isolate it.
+XINVL OL SET VDD VSS inv wn=0.42 wp=0.84
+XINVR OR RESET VDD VSS inv wn=0.42 wp=0.84
+
+* SR LATCH
+XLATQ RESET QB Q VDD VSS nor2 wn=0.84 wp=1.68
+XLATQB SET Q QB VDD VSS nor2 wn=0.84 wp=1.68
+.ends comparator
