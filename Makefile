@@ -19,3 +19,17 @@ test-rtl: $(BUILD_RTL)/tb_birpipe_digital.vvp
 	$(VVP) -n $< > $(BUILD_RTL)/tb_birpipe_digital.log
 	tail -n 6 $(BUILD_RTL)/tb_birpipe_digital.log
 	grep -qx PASS $(BUILD_RTL)/tb_birpipe_digital.log
+
+# SIGN-OFF
+CONFIGS = $(wildcard signoff/*.toml)
+SIGNOFF_CONFIGS = $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: test pytest signoff
+
+pytest: rtl
+	python3 -m pytest -q tests
+
+signoff: rtl
+	@status=0; for config in $(SIGNOFF_CONFIGS); do signoff run $$config || status=1; done; exit $$status
+
+test: pytest signoff

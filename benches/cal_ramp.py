@@ -13,7 +13,7 @@ import convert  # noqa: E402
 import top  # noqa: E402
 
 PERIOD = 100e-9
-RAMP_START = 42                      # first ramp conversion, after the calibration's last forced one
+RAMP_START = 44                      # first ramp conversion; the calibration leaves conversion 43 as the first valid one
 RAMP = np.linspace(-0.95, 0.95, 12) + 0.0137   # off round voltages and off every threshold
 OVER_RANGE = 1.063                   # beyond full scale: must give 1023
 LATENCY = 3

@@ -23,6 +23,7 @@ class Bench:
         self.folder, self.supply = Path(folder), supply
         self.input_points = [(0.0, 0.0)]
         self.lines = []
+        self.step = 1e-9
 
     def conversion_start(self, index):
         return FIRST_RISE + index * PERIOD
@@ -57,6 +58,8 @@ class Bench:
         text = f"""* {title}
 .include {os.environ['SIGNOFF_HEADER']}
 .include {os.environ['SIGNOFF_NETLIST']}
+* A whole-converter run takes 60 cycles: 1e-3 keeps a Newton error of 1 mV, 0.13 LSB at the stage-1 output.
+.option reltol=1e-3
 {levels}
 
 * SUPPLY AND REFERENCES
@@ -102,7 +105,8 @@ XIP VDD 0 INP INN VREFP VREFN VCM CLK PD RST_N CAL_REQ {code} CODE_VALID CAL_DON
 .control
 set num_threads=1
 save {" ".join(CODE_NODES + PIN_CURRENTS)}
-tran 0.1n {stop:.6g}
+tran {self.step:.3g} {stop:.6g}
+rusage all
 wrdata {title}.data {" ".join(CODE_NODES + PIN_CURRENTS)}
 quit
 .endc

@@ -5,6 +5,8 @@ power-down and wake of the whole converter with preloaded weights
 .include ../spice/core.spice
 .include ../spice/digital.spice
 .include ../spice/birpipe.spice
+* A whole-converter run of 80 cycles: 1e-3 keeps a Newton error of 1 mV, 0.13 LSB at the stage-1 output.
+.option reltol=1e-3
 
 * SUPPLY AND REFERENCES
 * Pin currents are read between the 100 nF pin capacitors and the converter.

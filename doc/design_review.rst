@@ -1,0 +1,112 @@
+Design review
+=============
+
+The plan was reviewed before any circuit existed, by working concrete cases through it by hand, and the plan was
+fixed before design work began. A second reading of the plan and the specification found three more cases, which
+were then run against the first circuit. The table keeps each finding, its fix, and the test or run that covers
+it. "Pending" names the row of ``signoff/pending`` that stands for the missing part.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Per-step weights from single conversions carry about 0.33 LSB rms of quantization and noise, more than the
+       unit mismatch they remove; 13% of draws missed 56 dB or 63 dBc.
+     - blocks SFDR
+     - Common step: W_k = (k - 3) S, S the mean of the 12 step measurements, with one exact rounding
+       (S4 = floor((sum + 1) / 3) in quarter LSB).
+     - Icarus bench ``rtl/tb_birpipe_digital.sv`` checks the weights against (k - 3) S4 from a converter with 3%
+       low and 2% high gain. The model rows sndr and sfdr are pending (no model yet).
+   * - R2
+     - One pass of step measurements leaves back-end quantization in the weights: 53 dB worst over 40 draws.
+     - blocks SNDR
+     - Second pass with the flash thresholds a quarter of Vref higher (CAL_SHIFT).
+     - Icarus bench (CAL_SHIFT timing against each second-pass conversion); ``cal_ramp`` runs both passes on
+       transistors. Against the model: pending.
+   * - R3
+     - ota2 at a quarter of ota1's current drives 180 fF per side; phase margin 36 to 41 degrees.
+     - blocks phase_margin_back
+     - ota2's output stage keeps 0.6 of ota1's gm; first stage and Cc scale to a quarter.
+     - ``ota2_loop`` at every corner with a 180 fF per side load.
+   * - R4
+     - An output CMFB referenced away from the ladder's middle moves every comparator threshold by twice the
+       common-mode error, up to 134 mV.
+     - blocks SNDR, SFDR
+     - Both OTAs' output CMFB take the VCM pin, which is also the ladder's middle.
+     - ``ota1`` and ``ota2`` netlists (the reference is the VCM port). The cmfb row is pending.
+   * - R5
+     - Without a sample-and-hold a mid-rail transmission gate at ss_cold gives HD3 of -49 dBc.
+     - risks SFDR
+     - Bootstrapped input switch, eight units of 1.5 um, 200 Ohm or less across 0.4 to 1.4 V.
+     - Own row ``input_switch`` at ss_cold (104.5 Ohm, run ``signoff sim signoff/birpipe.toml input_switch
+       --corner ss_cold``). The model's tracking term is pending with the model.
+   * - R6
+     - CODE = round(... - 1.5) leaves 400 empty codes and disagrees with the model on ties.
+     - risks SNDR
+     - CODE = clamp(floor(W[D1] + 32 D2 + 8 D3 + 2 D4 + F - 1) + 512, 0, 1023) in quarter-LSB integers.
+     - Icarus bench: every code, 2400 random thermometers, clamping at 0 and 1023. Bit-exactness with the model
+       is pending with the model.
+   * - R7
+     - Calibration not interlocked with PD, CAL_REQ and the weight port; CODE_VALID high during calibration.
+     - breaks calibration
+     - Start after the settle count with PD low; PD aborts and keeps the old weights; a port write cancels; weights
+       written together; CODE_VALID low through calibration.
+     - Icarus bench, all 16 orders of RST_N, PD, CAL_REQ and W_WE; ``cal_ramp`` starts from an operating point.
+   * - R8
+     - A settle count of 12 flags a code sampled 0.9 us after release; a slow CMFB is still 55 to 98 mV off.
+     - risks wake
+     - CMFB capacitors held on their references in PD and two cycles after (PDH from the clock generator);
+       switched and held capacitors equal; settle count 14.
+     - ``wake`` at every corner. The cmfb row is pending.
+   * - R9
+     - A stale code through PD reads as a wake of 0 us; a comparator on its threshold; pin capacitors recharging
+       inflate the PD current.
+     - false pass or fail
+     - Only valid codes after release count, against the mean of 8 pre-sleep codes, for 1 us; input held
+       mid-code; currents read at the IP's pins.
+     - ``tests/test_convert.py``: stale code, late drift, never settling, too short a record.
+   * - R10
+     - A 35 MHz crossover leaves 1.0 to 1.6 mV at 45 ns once non-overlap and P2D take 3 ns.
+     - risks settling
+     - Crossover 50 MHz at tt and 40 MHz or more at ss_hot; phase margin target 62 degrees.
+     - ``settling`` with clockgen's phases at every corner; ``ota1_loop`` prints crossover_mhz.
+   * - R11
+     - 2,100 MOSFETs at 30 to 45 s a cycle put the whole-converter runs past the CI aim.
+     - blocks the CI aim
+     - Time a short run first and set minutes from it; start from an operating point; aim faults at block rows.
+     - ``doc/cpu_time.rst``.
+   * - S1
+     - Awake with good weights, a CAL_REQ followed by PD leaves a pending calibration that holds CODE_VALID low
+       for 27 more cycles after the 14-cycle settle, a first valid code 4.1 us after release; a host that sleeps
+       every 4 us never sees a valid code.
+     - breaks wake
+     - With valid weights, PD clears a running or pending calibration, and CAL_REQ is ignored while PD is high.
+       Without valid weights (after reset) the request stays pending.
+     - Icarus bench ordering cases (PD during and after a request, with and without valid weights). The sequencer
+       row against the model is pending.
+   * - S2
+     - Currents into VREFP and VREFN cancel in a plain sum, so a ladder left on in PD (250 uA) passes the 10 uA
+       limit.
+     - false pass
+     - The figure is the sum of the magnitudes of each pin's mean current.
+     - ``tests/test_convert.py`` (a 250 uA ladder gives 502 uA, not 2 uA); ``wake`` prints it.
+   * - S3
+     - A bias cell stuck in its zero-current state is within 2% of its own final current at once, so its start-up
+       time reads near zero.
+     - false pass
+     - The reference current is a separately solved working state, which must lie within 0.7 to 1.3 times the
+       20 uA design current; a start that does not reach it gives no figure.
+     - ``bias_startup`` deck and post at every corner.
+   * - S4
+     - With the planned thresholds an ideal converter gives CODE = floor(v) + 513, not + 512: code 0 is never
+       reached and 1023 spans two input LSB. Found while checking the correction.
+     - offset only
+     - Open. Writing F - 2 would centre the codes; the formula stays as planned until the model, which must stay
+       bit-exact, changes with it.
+     - Icarus bench (the correction as planned).
