@@ -41,19 +41,20 @@ CR2N R2N 0 100f
 VIB3 VDD IB3 0
 VIB4 VDD IB4 0
 
-.tran 0.05n 960n
+.tran 0.2n 960n
 .control
 set num_threads=1
 save v(p2) v(r1p) v(r1n)
 run
 meas tran t_positive when v(p2)=0.9 rise=3
 meas tran t_negative when v(p2)=0.9 rise=4
+let residue = v(r1p) - v(r1n)
 let at_positive = t_positive + 45n
 let at_negative = t_negative + 45n
-meas tran v_positive find v(r1p,r1n) at=$&at_positive
-meas tran v_negative find v(r1p,r1n) at=$&at_negative
-meas tran final_positive find v(r1p,r1n) at=590n
-meas tran final_negative find v(r1p,r1n) at=940n
+meas tran v_positive find residue at=$&at_positive
+meas tran v_negative find residue at=$&at_negative
+meas tran final_positive find residue at=590n
+meas tran final_negative find residue at=940n
 let error_positive = abs(v_positive - final_positive) * 1000
 let error_negative = abs(v_negative - final_negative) * 1000
 let worst = max(error_positive, error_negative)

@@ -5,8 +5,9 @@ power-down and wake of the whole converter with preloaded weights
 .include ../spice/core.spice
 .include ../spice/digital.spice
 .include ../spice/birpipe.spice
-* A whole-converter run of 80 cycles: 1e-3 keeps a Newton error of 1 mV, 0.13 LSB at the stage-1 output.
-.option reltol=1e-3
+* A whole-converter run of 80 cycles. A Newton tolerance of 1e-3 keeps node errors near 1 mV, 0.13 LSB at the
+* stage-1 output, and a charge tolerance of 100 fC halves the time points and moved the residues by under 1 mV in a 4-cycle check.
+.option reltol=1e-3 chgtol=1e-13
 
 * SUPPLY AND REFERENCES
 * Pin currents are read between the 100 nF pin capacitors and the converter.

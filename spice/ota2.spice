@@ -40,6 +40,12 @@ C_FB FB VSS 3f $ wire
 C_XA XA VSS 3f $ wire
 C_XB XB VSS 3f $ wire
 
+* RESET
+* In the sampling phase the summing nodes sit on VCMI with no feedback, and the offset alone would
+* saturate the output stage against the MDAC's output short. Shorting the first-stage outputs
+* balances the output stage, so the short leaves no differential charge on the feedback capacitors.
+XRST XA XB PS PSB VDD VSS tgate wn=1 wp=2
+
 * OUTPUT STAGE
 XMOA OUTP XA VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 m=10 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ 100 uA, 0.6 of the ota1 output gm for the 180 fF load
 XMOB OUTN XB VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 m=10 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ pair of MOA
