@@ -1,0 +1,44 @@
+CPU time of the whole-converter runs
+====================================
+
+The converter has 2,292 MOSFETs in transient (27 comparators of 25, mdac1 436, three mdac2 142 each, four
+amplifiers 105 each, clockgen 220) plus the logic in d_cosim. Every run pays about 175 s to read the netlist and
+solve the operating point before its transient starts.
+
+We timed the converter at tt on the way, each run beside six to seven other simulations on the eight cores:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Cycles
+     - Transient time points
+     - Transient CPU
+     - Per cycle
+   * - ``tran 0.1n``, reltol 1e-4 (first deck)
+     - 3.5
+     - about 3,700 a 350 ns
+     - not finished; about 220 s a cycle from its progress
+     - 220 s
+   * - ``tran 1n``, reltol 1e-3, ten cycles (``/work``-local timing deck built by ``benches/top.py``)
+     - 10.5
+     - 8,223 (2,058 rejected)
+     - 905 s
+     - 86 s
+   * - as above, 4.5 cycles, default charge tolerance
+     - 4.5
+     - 3,266
+     - 503 s
+     - 112 s
+   * - as above, charge tolerance 100 fC
+     - 4.5
+     - 1,658
+     - 324 s
+     - 72 s
+
+The step cap of ``tran 0.1n``, not the circuit, set the first run's time points. With ``tran 1n`` and a charge
+tolerance of 100 fC the whole-converter benches take about 70 s a cycle under full load: ``cal_ramp`` runs 61
+cycles and ``wake`` 81, of which 20 are in power-down and cheap. Both benches have ``minutes = 90``. CI runs
+the four corners of both at once, so its wall time is set by the slowest of those eight runs.
+
+WHOLE_RUNS
