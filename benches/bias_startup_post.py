@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-"""Start-up time of the bias cell against its separately solved working state."""
-
 import os
 import sys
 from pathlib import Path

@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-"""Whole converter at one corner: power-up calibration, then a 12-point ramp of held inputs and one over-range point."""
-
 import os
 import subprocess
 import sys

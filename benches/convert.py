@@ -1,5 +1,3 @@
-"""Waveform measurements shared by the whole-converter benches."""
-
 import math
 
 import numpy as np

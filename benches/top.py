@@ -1,5 +1,3 @@
-"""The whole-converter testbench of the command benches: sources, pins, the run and its record."""
-
 import os
 import re
 import subprocess

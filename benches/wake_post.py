@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-"""Wake time and power-down current from the record of the wake deck."""
-
 import os
 import sys
 from pathlib import Path

@@ -77,7 +77,7 @@ def test_cosim_bit_order_through_bridges(tmp_path):
     netlist = (ROOT / "spice" / "digital.spice").read_text().replace("$ROOT", str(tmp_path))
     (tmp_path / "digital.spice").write_text(netlist + STAND_IN_INVERTER)
 
-    lines = netlist.splitlines()
+    lines = [line for line in netlist.splitlines() if not line.startswith("*")]
     header = [lines[0]]
     for line in lines[1:]:
         if not line.startswith("+"):
