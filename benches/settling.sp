@@ -15,17 +15,20 @@ RCM vcm_source VCM 5
 CCM VCM 0 100n
 
 * CLOCK
-* Two amplification phases are stretched to 300 ns so that the residue's final value is seen.
+* Eight ordinary cycles let the bias, PDH and both CMFB loops settle. Then two amplification phases are
+* stretched to 200 ns so that the residue's final value is seen.
 VCK clk_source 0 pwl(0 0 50n 0 50.2n {vdd} 100n {vdd} 100.2n 0 150n 0 150.2n {vdd} 200n {vdd} 200.2n 0 250n 0
-+ 250.2n {vdd} 300n {vdd} 300.2n 0 600n 0 600.2n {vdd} 650n {vdd} 650.2n 0 950n 0 950.2n {vdd})
++ 250.2n {vdd} 300n {vdd} 300.2n 0 350n 0 350.2n {vdd} 400n {vdd} 400.2n 0 450n 0 450.2n {vdd} 500n {vdd} 500.2n 0
++ 550n 0 550.2n {vdd} 600n {vdd} 600.2n 0 650n 0 650.2n {vdd} 700n {vdd} 700.2n 0 750n 0 750.2n {vdd} 800n {vdd}
++ 800.2n 0 850n 0 850.2n {vdd} 900n {vdd} 900.2n 0 1100n 0 1100.2n {vdd} 1150n {vdd} 1150.2n 0 1350n 0 1350.2n {vdd})
 RCK clk_source CLK 50
 VPD PD 0 0
 
 * INPUT
 * Near plus and minus full scale the residue is close to plus and minus Vref.
-VINP inp_source 0 pwl(0 0.9 251n 0.9 251.3n 1.3975 601n 1.3975 601.3n 0.4025)
+VINP inp_source 0 pwl(0 0.9 851n 0.9 851.3n 1.3975 1101n 1.3975 1101.3n 0.4025)
 RINP inp_source INP 200
-VINN inn_source 0 pwl(0 0.9 251n 0.9 251.3n 0.4025 601n 0.4025 601.3n 1.3975)
+VINN inn_source 0 pwl(0 0.9 851n 0.9 851.3n 0.4025 1101n 0.4025 1101.3n 1.3975)
 RINN inn_source INN 200
 
 * CONVERTER FRONT
@@ -41,20 +44,20 @@ CR2N R2N 0 100f
 VIB3 VDD IB3 0
 VIB4 VDD IB4 0
 
-.tran 0.2n 960n
+.tran 0.2n 1360n
 .control
 set num_threads=1
 save v(p2) v(r1p) v(r1n)
 run
-meas tran t_positive when v(p2)=0.9 rise=3
-meas tran t_negative when v(p2)=0.9 rise=4
+meas tran t_positive when v(p2)=0.9 rise=9
+meas tran t_negative when v(p2)=0.9 rise=10
 let residue = v(r1p) - v(r1n)
 let at_positive = t_positive + 45n
 let at_negative = t_negative + 45n
 meas tran v_positive find residue at=$&at_positive
 meas tran v_negative find residue at=$&at_negative
-meas tran final_positive find residue at=590n
-meas tran final_negative find residue at=940n
+meas tran final_positive find residue at=1090n
+meas tran final_negative find residue at=1340n
 let error_positive = abs(v_positive - final_positive) * 1000
 let error_negative = abs(v_negative - final_negative) * 1000
 let worst = max(error_positive, error_negative)
