@@ -43,8 +43,9 @@ it. "Pending" names the row of ``signoff/pending`` that stands for the missing p
    * - R5
      - Without a sample-and-hold a mid-rail transmission gate at ss_cold gives HD3 of -49 dBc.
      - risks SFDR
-     - Bootstrapped input switch, eight units of 1.5 um, 200 Ohm or less across 0.4 to 1.4 V.
-     - Own row ``input_switch`` at ss_cold (104.5 Ohm, run ``signoff sim signoff/birpipe.toml input_switch
+     - Bootstrapped input switch, eight units of 1.5 um, 200 Ohm or less across 0.4 to 1.4 V, and no DC path from
+       the input (the first bootstrap drew 100 uA, see the design notes).
+     - Own row ``input_switch`` at ss_cold (100.8 Ohm, run ``signoff sim signoff/birpipe.toml input_switch
        --corner ss_cold``). The model's tracking term is pending with the model.
    * - R6
      - CODE = round(... - 1.5) leaves 400 empty codes and disagrees with the model on ties.
