@@ -20,7 +20,7 @@ We timed the converter at tt on the way, each run beside six to seven other simu
      - about 3,700 a 350 ns
      - not finished; about 220 s a cycle from its progress
      - 220 s
-   * - ``tran 1n``, reltol 1e-3, ten cycles (``/work``-local timing deck built by ``benches/top.py``)
+   * - ``tran 1n``, reltol 1e-3, ten cycles (the ``cal_ramp`` testbench stopped after ten cycles)
      - 10.5
      - 8,223 (2,058 rejected)
      - 905 s
@@ -38,7 +38,11 @@ We timed the converter at tt on the way, each run beside six to seven other simu
 
 The step cap of ``tran 0.1n``, not the circuit, set the first run's time points. With ``tran 1n`` and a charge
 tolerance of 100 fC the whole-converter benches take about 70 s a cycle under full load: ``cal_ramp`` runs 61
-cycles and ``wake`` 81, of which 20 are in power-down and cheap. Both benches have ``minutes = 90``. CI runs
+cycles and ``wake`` 81, of which 20 are in power-down and cheap. Both benches have ``minutes = 110``. CI runs
 the four corners of both at once, so its wall time is set by the slowest of those eight runs.
 
-WHOLE_RUNS
+The whole CI run of 2026-12-20 on a fresh clone started eight whole-converter runs together, four corners of each
+bench. Each ``cal_ramp`` run took 4,300 to 4,400 s of wall time (tt 4,390 s), about 70 s a cycle. The ``wake``
+runs had not finished after 5,400 s, the 90 minutes then set, and were stopped, so their figures and the run's
+total wall and CPU time were not recorded; ``minutes`` is now 110. The CI aim of 30 minutes is not met: the eight
+long runs alone need about 95 minutes on eight cores.
