@@ -43,6 +43,9 @@ the four corners of both at once, so its wall time is set by the slowest of thos
 
 The whole CI run of 2026-12-20 on a fresh clone started eight whole-converter runs together, four corners of each
 bench. Each ``cal_ramp`` run took 4,300 to 4,400 s of wall time (tt 4,390 s), about 70 s a cycle. The ``wake``
-runs had not finished after 5,400 s, the 90 minutes then set, and were stopped, so their figures and the run's
-total wall and CPU time were not recorded; ``minutes`` is now 110. The CI aim of 30 minutes is not met: the eight
+runs had not finished after 5,400 s, the 90 minutes then set, and were stopped, so their figures are not known;
+``minutes`` is now 110. The whole CI run took 91 minutes of wall time and ended in SIGNOFF FAIL: the wake rows had
+no value, and the misses of convert_corners and bias_startup at ss_cold were not yet on the pending list (they are
+now). Its CPU time was not recorded, since the run ended through the failing sign-off before the script's
+closing lines. The CI aim of 30 minutes is not met: the eight
 long runs alone need about 95 minutes on eight cores.
