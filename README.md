@@ -29,11 +29,11 @@ named beside it; `signoff sim signoff/birpipe.toml BENCH --corner C` repeats one
 | phase_margin: ota1 at beta 0.19 | 55 deg | 81.9 (tt), 85.0 (ss_cold), 83.6 (ss_hot), 79.9 (ff_hot) deg | CI run of 2026-12-20, `ota1_loop` |
 | ota1 crossover at beta 0.19 (budget 50 MHz at tt, 40 at ss_hot) | | 54.0 (tt), 59.2 (ss_cold), 44.4 (ss_hot), 51.2 (ff_hot) MHz | same |
 | ota1 phase margin at beta 1, for information | | 61.7 (tt), 63.9 (ss_cold), 63.8 (ss_hot), 56.3 (ff_hot) deg | same |
-| phase_margin_back: ota2 at beta 0.18 | 55 deg | 78.2 (tt), 81.1 (ss_cold), 79.3 (ss_hot), 77.7 (ff_hot) deg | `signoff sim ... ota2_loop`, each corner, before the sampling-phase reset was added; 78.2 deg at tt after it |
-| input_switch (own row): stage-1 input switch, 0.4 to 1.4 V | 200 Ohm | 100.8 Ohm (ss_cold) | `signoff sim ... input_switch --corner ss_cold` |
-| bias_startup: bias cell within 2% of its working state | 500 ns | 42.8 ns (tt) | `signoff sim ... bias_startup --corner tt` |
-| reset: unknown outputs after reset in Icarus | 0 | 0 | `signoff sim ... reset` |
-| logic_cases (own row): failures of the Icarus logic bench | 0 | 0 (28,735 checks) | `signoff sim ... logic` |
+| phase_margin_back: ota2 at beta 0.18 | 55 deg | 78.2 (tt), 81.0 (ss_cold), 79.2 (ss_hot), 77.6 (ff_hot) deg | CI run of 2026-12-20, `ota2_loop` |
+| input_switch (own row): stage-1 input switch, 0.4 to 1.4 V | 200 Ohm | 100.8 Ohm (ss_cold) | CI run of 2026-12-20, `input_switch` |
+| bias_startup: bias cell within 2% of its working state | 500 ns | 42.8 (tt), 42.3 (ss_hot), 34.4 (ff_hot) ns; none at ss_cold, whose working state of 13.7 uA is outside 14 to 26 uA | CI run of 2026-12-20, `bias_startup` |
+| reset: unknown outputs after reset in Icarus | 0 | 0 | CI run of 2026-12-20, `reset` |
+| logic_cases (own row): failures of the Icarus logic bench | 0 | 0 (28,735 checks) | CI run of 2026-12-20, `logic` |
 | convert_typical: calibration, then a 12-point ramp, worst distance from the best-fit line | 1 LSB | 0.91 LSB (tt), ramp gain 516 LSB/V, over-range code 1023 | CI run of 2026-12-20, `cal_ramp` |
 | convert_corners: the same at every corner | 1.5 LSB | 0.73 (ff_hot), 1.38 (ss_hot), 13.99 (ss_cold, missed) LSB | same |
 | active_power: VDD and reference pins over the ramp | 12 mW | 3.20 mW (tt) | same |
