@@ -10,9 +10,11 @@ VP1 P1 0 pulse(0 {vdd} 0 0.2n 0.2n 49.6n 100n)
 VP1B P1B 0 pulse({vdd} 0 0 0.2n 0.2n 49.6n 100n)
 VP1E P1E 0 pulse(0 {vdd} 0 0.2n 0.2n 49.6n 100n)
 VP2D P2D 0 pulse(0 {vdd} 52n 0.2n 0.2n 46n 100n)
+VP1D P1D 0 pulse(0 {vdd} 2n 0.2n 0.2n 47.6n 100n)
+VP1DB P1DB 0 pulse({vdd} 0 2n 0.2n 0.2n 47.6n 100n)
 VIN INP 0 pwl(0 0.4 220n 0.4 230n 1.4 240n 1.4)
 VINN INN 0 0.9
-XDUT VDD 0 INP INN VREFP VREFN VCM VCMI SUMP SUMN OUTP OUTN P1 P1B P1E P2D 0 0 0 0 0 0
+XDUT VDD 0 INP INN VREFP VREFN VCM VCMI SUMP SUMN OUTP OUTN P1 P1B P1E P2D P1D P1DB 0 0 0 0 0 0
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 mdac1
 CLP OUTP 0 300f $ stands for the amplifier's output
 CLN OUTN 0 300f

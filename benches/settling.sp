@@ -35,9 +35,9 @@ RINN inn_source INN 200
 XCLK VDD 0 CLK PD P1 P1B P1E P1EB P1D P1DB P2 P2B P2E P2EB P2D P2DB STR1 STR2 PDH clockgen
 XBIAS VDD 0 PD IB1 IB2 IB3 IB4 VCMI bias
 XLAD VDD 0 VREFP VREFN PD T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 ladder
-XS1 VDD 0 INP INN VREFP VREFN VCM VCMI R1P R1N IB1 P1 P1B P1E P2 P2B P2D PDH PD STR1 T3 T5 T7 T9 T11 T13
+XS1 VDD 0 INP INN VREFP VREFN VCM VCMI R1P R1N IB1 P1 P1B P1E P2 P2B P2D P1D P1DB PDH PD STR1 T3 T5 T7 T9 T11 T13
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 D1_0 D1_1 D1_2 D1_3 D1_4 D1_5 stage1
-XS2 VDD 0 R1P R1N VREFP VREFN VCM VCMI R2P R2N IB2 P2 P2B P2E P1 P1B P1D PDH PD STR2 T3 T5 T7 T9 T11 T13
+XS2 VDD 0 R1P R1N VREFP VREFN VCM VCMI R2P R2N IB2 P2 P2B P2E P1 P1B P1D P2D P2DB PDH PD STR2 T3 T5 T7 T9 T11 T13
 + D2_0 D2_1 D2_2 D2_3 D2_4 D2_5 stage2
 CR2P R2P 0 100f $ next stage's array and comparators, lumped
 CR2N R2N 0 100f

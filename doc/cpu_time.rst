@@ -41,6 +41,46 @@ tolerance of 100 fC the whole-converter benches take about 70 s a cycle under fu
 cycles and ``wake`` 81, of which 20 are in power-down and cheap. Both benches have ``minutes = 110``. CI runs
 the four corners of both at once, so its wall time is set by the slowest of those eight runs.
 
+Solver and step options
+-----------------------
+
+We compared solver and step options on a 6.5-cycle run at tt (``tran 1n``, reltol 1e-3, charge tolerance 100 fC),
+two to four runs at once on the eight cores, in the run folders of 2026-12-21. Every run spent about 156 s
+expanding subcircuits and parameters and 47 s parsing before its operating point: each kit MOSFET carries its own
+copy of the binned model cards, so the deck grows to 512,000 lines and 2.3 GB.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Options
+     - Time points (rejected)
+     - Newton iterations
+     - Transient CPU
+   * - default sparse solver
+     - 2,644
+     - 12,164
+     - 319 s
+   * - KLU
+     - 2,511 (557)
+     - 11,303
+     - 179 to 195 s
+   * - KLU, step cap 5 ns
+     - 2,266 (606)
+     - 16,780
+     - 266 s
+   * - KLU, Gear integration
+     - 3,447 (832)
+     - 16,134
+     - 291 s
+   * - KLU, ``trtol=10``
+     - 2,511 (557)
+     - 11,303
+     - 203 s, same waveforms as KLU
+
+KLU cuts the factor time from 90 s to 25 s and the solve time from 38 s to 7 s, and both whole-converter benches
+now use it. A longer step cap or Gear integration costs more Newton iterations than it saves in time points. Each
+cycle spends about two thirds of its time points within 5 ns of the two CLK edges.
+
 The whole CI run of 2026-12-20 on a fresh clone started eight whole-converter runs together, four corners of each
 bench. Each ``cal_ramp`` run took 4,300 to 4,400 s of wall time (tt 4,390 s), about 70 s a cycle. The ``wake``
 runs had not finished after 5,400 s, the 90 minutes then set, and were stopped, so their figures are not known;

@@ -9,11 +9,11 @@ XLAD VDD VSS VREFP VREFN PD T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 l
 
 * PIPELINE
 * Odd stages sample in P1 and amplify in P2, even stages the reverse.
-XS1 VDD VSS INP INN VREFP VREFN VCM VCMI R1P R1N IB1 P1 P1B P1E P2 P2B P2D PDH PD STR1 T3 T5 T7 T9 T11 T13
+XS1 VDD VSS INP INN VREFP VREFN VCM VCMI R1P R1N IB1 P1 P1B P1E P2 P2B P2D P1D P1DB PDH PD STR1 T3 T5 T7 T9 T11 T13
 + CAL_EN CAL_THERM0 CAL_THERM1 CAL_THERM2 CAL_THERM3 CAL_THERM4 CAL_THERM5 CAL_VCM0 CAL_VCM1 CAL_VCM2 CAL_VCM3 CAL_VCM4 CAL_VCM5 CAL_VCM6 CAL_VCM7 D1_0 D1_1 D1_2 D1_3 D1_4 D1_5 stage1
-XS2 VDD VSS R1P R1N VREFP VREFN VCM VCMI R2P R2N IB2 P2 P2B P2E P1 P1B P1D PDH PD STR2 T3 T5 T7 T9 T11 T13 D2_0 D2_1 D2_2 D2_3 D2_4 D2_5 stage2
-XS3 VDD VSS R2P R2N VREFP VREFN VCM VCMI R3P R3N IB3 P1 P1B P1E P2 P2B P2D PDH PD STR1 T3 T5 T7 T9 T11 T13 D3_0 D3_1 D3_2 D3_3 D3_4 D3_5 stage2
-XS4 VDD VSS R3P R3N VREFP VREFN VCM VCMI R4P R4N IB4 P2 P2B P2E P1 P1B P1D PDH PD STR2 T3 T5 T7 T9 T11 T13 D4_0 D4_1 D4_2 D4_3 D4_4 D4_5 stage2
+XS2 VDD VSS R1P R1N VREFP VREFN VCM VCMI R2P R2N IB2 P2 P2B P2E P1 P1B P1D P2D P2DB PDH PD STR2 T3 T5 T7 T9 T11 T13 D2_0 D2_1 D2_2 D2_3 D2_4 D2_5 stage2
+XS3 VDD VSS R2P R2N VREFP VREFN VCM VCMI R3P R3N IB3 P1 P1B P1E P2 P2B P2D P1D P1DB PDH PD STR1 T3 T5 T7 T9 T11 T13 D3_0 D3_1 D3_2 D3_3 D3_4 D3_5 stage2
+XS4 VDD VSS R3P R3N VREFP VREFN VCM VCMI R4P R4N IB4 P2 P2B P2E P1 P1B P1D P2D P2DB PDH PD STR2 T3 T5 T7 T9 T11 T13 D4_0 D4_1 D4_2 D4_3 D4_4 D4_5 stage2
 XFL VDD VSS R4P R4N STR1 CAL_SHIFT T2 T4 T6 T8 T10 T12 T14 F0 F1 F2 flash
 
 * WIRE LOADS
@@ -29,10 +29,10 @@ CWP2D P2D VSS 40f
 CWSTR1 STR1 VSS 40f
 CWSTR2 STR2 VSS 40f
 CWPDH PDH VSS 40f
+CWP1DB P1DB VSS 40f
+CWP2DB P2DB VSS 40f
 CWP1EB P1EB VSS 5f $ wire, unused
-CWP1DB P1DB VSS 5f
 CWP2EB P2EB VSS 5f
-CWP2DB P2DB VSS 5f
 CWT1 T1 VSS 20f $ wire, tap bus
 CWT2 T2 VSS 20f
 CWT3 T3 VSS 20f

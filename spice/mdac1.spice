@@ -1,4 +1,4 @@
-.subckt mdac1 VDD VSS INP INN VREFP VREFN VCM VCMI SUMP SUMN OUTP OUTN P1 P1B P1E P2D
+.subckt mdac1 VDD VSS INP INN VREFP VREFN VCM VCMI SUMP SUMN OUTP OUTN P1 P1B P1E P2D P1D P1DB
 + Q1 Q2 Q3 Q4 Q5 Q6 CAL_EN CAL_THERM0 CAL_THERM1 CAL_THERM2 CAL_THERM3 CAL_THERM4 CAL_THERM5
 + CAL_VCM0 CAL_VCM1 CAL_VCM2 CAL_VCM3 CAL_VCM4 CAL_VCM5 CAL_VCM6 CAL_VCM7
 
@@ -35,7 +35,8 @@ CBFN OUTN VSS 10f
 * TOP-PLATE AND OUTPUT RESET
 XMTP SUMP P1E VCMI VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 100 ps into 0.5 pF, opens first
 XMTN SUMN P1E VCMI VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XSHORT OUTP OUTN P1 P1B VDD VSS tgate wn=2 wp=4
+* The short waits for the late P1 so that the next stage's comparators have decided first.
+XSHORT OUTP OUTN P1D P1DB VDD VSS tgate_lvt wn=2 wp=4
 CWSP SUMP VSS 8f $ wire, summing node
 CWSN SUMN VSS 8f
 CWOP OUTP VSS 15f $ wire, output to stage 2
@@ -90,6 +91,6 @@ XMRPP BP RPB VREFP VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.5
 XMRPN BN RP VREFN VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMRNP BP RN VREFN VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMRNN BN RNB VREFP VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMVP BP VS VCM VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ calibration only, whole P1 to settle
-XMVN BN VS VCM VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMVP BP VS VCM VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ calibration only, low threshold to pass VCM when cold
+XMVN BN VS VCM VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends mdac1_unit
