@@ -89,3 +89,11 @@ no value, and the misses of convert_corners and bias_startup at ss_cold were not
 now). Its CPU time was not recorded, since the run ended through the failing sign-off before the script's
 closing lines. The CI aim of 30 minutes is not met: the eight
 long runs alone need about 95 minutes on eight cores.
+
+The CI run of 2026-12-21 on a fresh clone ran the design with the threshold-referenced bias, the low-threshold
+switches and KLU. Its four ``wake`` runs started with the first block benches, and the four ``cal_ramp`` runs 16
+minutes later, once the block benches had left their slots. ``cal_ramp`` took 43 to 45 minutes of wall time at tt,
+ss_cold and ff_hot, and ``wake`` 69 minutes at tt and 77 at ss_hot. The ``cal_ramp`` run at ss_hot and the ``wake``
+runs at ss_cold and ff_hot were still running after 77 and 93 minutes when this was written, so the run's wall
+and CPU time are not recorded here. The CI aim of 30 minutes is not met: the eight whole-converter runs need
+more than 440 core-minutes on eight cores.

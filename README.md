@@ -25,19 +25,20 @@ named beside it; `signoff sim signoff/birpipe.toml BENCH --corner C` repeats one
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
-| settling: stage-1 residue error 45 ns into amplification | 1 mV | 0.019 (tt), 0.274 (ss_cold), 0.033 (ss_hot), 0.016 (ff_hot) mV | CI run of 2026-12-20, `settling` |
-| phase_margin: ota1 at beta 0.19 | 55 deg | 81.9 (tt), 85.0 (ss_cold), 83.6 (ss_hot), 79.9 (ff_hot) deg | CI run of 2026-12-20, `ota1_loop` |
-| ota1 crossover at beta 0.19 (budget 50 MHz at tt, 40 at ss_hot) | | 54.0 (tt), 59.2 (ss_cold), 44.4 (ss_hot), 51.2 (ff_hot) MHz | same |
-| ota1 phase margin at beta 1, for information | | 61.7 (tt), 63.9 (ss_cold), 63.8 (ss_hot), 56.3 (ff_hot) deg | same |
-| phase_margin_back: ota2 at beta 0.18 | 55 deg | 78.2 (tt), 81.0 (ss_cold), 79.2 (ss_hot), 77.6 (ff_hot) deg | CI run of 2026-12-20, `ota2_loop` |
-| input_switch (own row): stage-1 input switch, 0.4 to 1.4 V | 200 Ohm | 100.8 Ohm (ss_cold) | CI run of 2026-12-20, `input_switch` |
-| bias_startup: bias cell within 2% of its working state | 500 ns | 42.8 (tt), 42.3 (ss_hot), 34.4 (ff_hot) ns; none at ss_cold, whose working state of 13.7 uA is outside 14 to 26 uA | CI run of 2026-12-20, `bias_startup` |
-| reset: unknown outputs after reset in Icarus | 0 | 0 | CI run of 2026-12-20, `reset` |
-| logic_cases (own row): failures of the Icarus logic bench | 0 | 0 (28,735 checks) | CI run of 2026-12-20, `logic` |
-| convert_typical: calibration, then a 12-point ramp, worst distance from the best-fit line | 1 LSB | 0.91 LSB (tt), ramp gain 516 LSB/V, over-range code 1023 | CI run of 2026-12-20, `cal_ramp` |
-| convert_corners: the same at every corner | 1.5 LSB | 0.73 (ff_hot), 1.38 (ss_hot), 13.99 (ss_cold, missed) LSB | same |
-| active_power: VDD and reference pins over the ramp | 12 mW | 3.20 mW (tt) | same |
-| wake and powerdown_current | 2 us, 10 uA | not measured yet: the wake runs did not finish within the 90 minutes then set for a bench | CI run of 2026-12-20, `wake` |
+| settling: stage-1 residue error 45 ns into amplification | 1 mV | 0.017 (tt), 0.011 (ss_cold), 0.018 (ss_hot), 0.015 (ff_hot) mV | CI run of 2026-12-21, `settling` |
+| phase_margin: ota1 at beta 0.19 | 55 deg | 80.3 (tt), 83.3 (ss_cold), 81.8 (ss_hot), 79.6 (ff_hot) deg | CI run of 2026-12-21, `ota1_loop` |
+| ota1 crossover at beta 0.19 (budget 50 MHz at tt, 40 at ss_hot) | | 54.3 (tt), 57.1 (ss_cold), 44.2 (ss_hot), 51.4 (ff_hot) MHz | same |
+| ota1 phase margin at beta 1, for information | | 60.3 (tt), 65.4 (ss_cold), 64.1 (ss_hot), 54.1 (ff_hot) deg | same |
+| phase_margin_back: ota2 at beta 0.18 | 55 deg | 77.2 (tt), 78.4 (ss_cold), 78.1 (ss_hot), 77.3 (ff_hot) deg | CI run of 2026-12-21, `ota2_loop` |
+| input_switch (own row): stage-1 input switch, 0.4 to 1.4 V | 200 Ohm | 100.8 Ohm (ss_cold) | CI run of 2026-12-21, `input_switch` |
+| bias_startup: bias cell within 2% of its working state | 500 ns | 69.9 (tt), 80.8 (ss_cold), 93.9 (ss_hot), 67.8 (ff_hot) ns; working state 20.6, 19.4, 17.8 and 21.9 uA | CI run of 2026-12-21, `bias_startup` |
+| reset: unknown outputs after reset in Icarus | 0 | 0 | CI run of 2026-12-21, `reset` |
+| logic_cases (own row): failures of the Icarus logic bench | 0 | 0 (28,735 checks) | CI run of 2026-12-21, `logic` |
+| convert_typical: calibration, then a 12-point ramp, worst distance from the best-fit line | 1 LSB | 0.86 LSB (tt), ramp gain 515 LSB/V, over-range code 1023 | CI run of 2026-12-21, `cal_ramp` |
+| convert_corners: the same at every corner | 1.5 LSB | 0.96 (ff_hot), 6.12 (ss_cold, missed) LSB; ss_hot had not finished when this table was written (1.38 in the CI run of 2026-12-20, before the switch fixes) | same |
+| active_power: VDD and reference pins over the ramp | 12 mW | 3.73 mW (tt) | same |
+| wake: release to a code within 2 LSB of the pre-sleep code | 2 us | 1.68 us (tt), 1.68 us (ss_hot); ss_cold and ff_hot had not finished when this table was written (ff_hot 1.68 us in `signoff sim` of 2026-12-21, before the switch fixes) | CI run of 2026-12-21, `wake` |
+| powerdown_current: VDD and reference pins, last 0.5 us of power-down | 10 uA | 21.6 uA (ff_hot, missed; leakage, see `doc/notes/powerdown-leakage.md`) | `signoff sim` of 2026-12-21, before the switch fixes; 21.8 uA in a private per-block run after them |
 | model_agreement, sndr, sfdr | | no model yet | |
 
 The rows not yet met or not yet built are listed in `signoff/pending`, which CI prints.
