@@ -93,7 +93,7 @@ long runs alone need about 95 minutes on eight cores.
 The CI run of 2026-12-21 on a fresh clone ran the design with the threshold-referenced bias, the low-threshold
 switches and KLU. Its four ``wake`` runs started with the first block benches, and the four ``cal_ramp`` runs 16
 minutes later, once the block benches had left their slots. ``cal_ramp`` took 43 to 45 minutes of wall time at tt,
-ss_cold and ff_hot, and ``wake`` 69 minutes at tt and 77 at ss_hot. The ``cal_ramp`` run at ss_hot and the ``wake``
-runs at ss_cold and ff_hot were still running after 77 and 93 minutes when this was written, so the run's wall
-and CPU time are not recorded here. The CI aim of 30 minutes is not met: the eight whole-converter runs need
+ss_cold and ff_hot and 86 at ss_hot, and ``wake`` 69 minutes at tt and 77 at ss_hot. The ``wake`` runs at ss_cold
+and ff_hot were still running after 100 minutes when this was written, so the run's wall and CPU time are not
+recorded here. The CI aim of 30 minutes is not met: the eight whole-converter runs need
 more than 440 core-minutes on eight cores.
