@@ -94,6 +94,6 @@ The CI run of 2026-12-21 on a fresh clone ran the design with the threshold-refe
 switches and KLU. Its four ``wake`` runs started with the first block benches, and the four ``cal_ramp`` runs 16
 minutes later, once the block benches had left their slots. ``cal_ramp`` took 43 to 45 minutes of wall time at tt,
 ss_cold and ff_hot and 86 at ss_hot, and ``wake`` 69 minutes at tt and 77 at ss_hot. The ``wake`` runs at ss_cold
-and ff_hot were still running after 100 minutes when this was written, so the run's wall and CPU time are not
-recorded here. The CI aim of 30 minutes is not met: the eight whole-converter runs need
+and ff_hot had not finished after the 110-minute bench limit and were stopped. The whole run took 6,615 s of wall
+time and 628 minutes of CPU time (user and system) and ended in SIGNOFF FAIL. The CI aim of 30 minutes is not met: the eight whole-converter runs need
 more than 440 core-minutes on eight cores.

@@ -37,7 +37,7 @@ named beside it; `signoff sim signoff/birpipe.toml BENCH --corner C` repeats one
 | convert_typical: calibration, then a 12-point ramp, worst distance from the best-fit line | 1 LSB | 0.86 LSB (tt), ramp gain 515 LSB/V, over-range code 1023 | CI run of 2026-12-21, `cal_ramp` |
 | convert_corners: the same at every corner | 1.5 LSB | 0.96 (ff_hot), 0.78 (ss_hot), 6.12 (ss_cold, missed) LSB; the over-range point gives 1022 at ss_cold and ss_hot | same |
 | active_power: VDD and reference pins over the ramp | 12 mW | 3.73 mW (tt) | same |
-| wake: release to a code within 2 LSB of the pre-sleep code | 2 us | 1.68 us (tt), 1.68 us (ss_hot); ss_cold and ff_hot had not finished when this table was written (ff_hot 1.68 us in `signoff sim` of 2026-12-21, before the switch fixes) | CI run of 2026-12-21, `wake` |
+| wake: release to a code within 2 LSB of the pre-sleep code | 2 us | 1.68 us (tt), 1.68 us (ss_hot); no figure at ss_cold and ff_hot, whose runs did not finish within the 110-minute bench limit (ff_hot 1.68 us in `signoff sim` of 2026-12-21, before the switch fixes) | CI run of 2026-12-21, `wake` |
 | powerdown_current: VDD and reference pins, last 0.5 us of power-down | 10 uA | 21.6 uA (ff_hot, missed; leakage, see `doc/notes/powerdown-leakage.md`) | `signoff sim` of 2026-12-21, before the switch fixes; 21.8 uA in a private per-block run after them |
 | model_agreement, sndr, sfdr | | no model yet | |
 
