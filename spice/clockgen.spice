@@ -1,7 +1,7 @@
 .subckt clockgen VDD VSS CLK PD P1 P1B P1E P1EB P1D P1DB P2 P2B P2E P2EB P2D P2DB STR1 STR2 PDH
 * CLOCK INPUT
-XCKB CLK CKB VDD VSS inv wn=0.84 wp=1.68
-XCKI CKB CK VDD VSS inv wn=0.84 wp=1.68
+XCKB CLK CKB VDD VSS inv_0p84
+XCKI CKB CK VDD VSS inv_0p84
 CWCK CK VSS 5f $ wire
 CWCKB CKB VSS 5f $ wire
 
@@ -15,7 +15,7 @@ XPDSB PDS PDSB VDD VSS inv
 
 * GATED CLOCK
 XRUNB CK PDS RUNB VDD VSS nor2
-XRUN RUNB RUN VDD VSS inv wn=0.84 wp=1.68
+XRUN RUNB RUN VDD VSS inv_0p84
 CWRUN RUN VSS 5f $ wire
 CWRUNB RUNB VSS 5f $ wire
 
@@ -27,10 +27,10 @@ CWP1 P1 VSS 10f $ wire, feedback
 CWP2 P2 VSS 10f $ wire, feedback
 
 * PHASE 1 TAPS
-XD1 A1 E1 VDD VSS clockgen_delay lengthn=5 $ sets the gap
-XE1 E1 L1 VDD VSS clockgen_delay lengthp=1.1 $ early fall, 0.5 ns
-XDA1 L1 M1 VDD VSS clockgen_delay lengthn=7
-XDB1 M1 DD1 VDD VSS clockgen_delay lengthn=7 $ late rise, 2 ns
+XD1 A1 E1 VDD VSS clockgen_gap $ sets the gap
+XE1 E1 L1 VDD VSS clockgen_early $ early fall, 0.5 ns
+XDA1 L1 M1 VDD VSS clockgen_late
+XDB1 M1 DD1 VDD VSS clockgen_late $ late rise, 2 ns
 XG1E L1 E1 N1E VDD VSS nand2
 XG1 L1 VDD N1 VDD VSS nand2 $ tied input keeps the delay of its neighbours
 XG1D L1 DD1 N1D VDD VSS nand2
@@ -39,10 +39,10 @@ XO1 N1 P1 P1B VDD VSS clockgen_drive
 XO1D N1D P1D P1DB VDD VSS clockgen_drive
 
 * PHASE 2 TAPS
-XD2 A2 E2 VDD VSS clockgen_delay lengthn=5
-XE2 E2 L2 VDD VSS clockgen_delay lengthp=1.1
-XDA2 L2 M2 VDD VSS clockgen_delay lengthn=7
-XDB2 M2 DD2 VDD VSS clockgen_delay lengthn=7
+XD2 A2 E2 VDD VSS clockgen_gap
+XE2 E2 L2 VDD VSS clockgen_early
+XDA2 L2 M2 VDD VSS clockgen_late
+XDB2 M2 DD2 VDD VSS clockgen_late
 XG2E L2 E2 N2E VDD VSS nand2
 XG2 L2 VDD N2 VDD VSS nand2
 XG2D L2 DD2 N2D VDD VSS nand2
@@ -54,47 +54,58 @@ XO2D N2D P2D P2DB VDD VSS clockgen_drive
 * STR1 runs from the fall of P1 to the next CLK rise, STR2 from the fall of P2 to the next
 * CLK fall, and both stay low in power-down.
 XS1 P1 RUN S1 VDD VSS nor2
-XS1A S1 S1B VDD VSS inv wn=1 wp=2
-XS1B S1B STR1 VDD VSS inv wn=4 wp=8 $ 15 comparators and wire, 0.35 pF
+XS1A S1 S1B VDD VSS inv_1
+XS1B S1B STR1 VDD VSS inv_4 $ 15 comparators and wire, 0.35 pF
 XX2 RUN PDSB X2 VDD VSS nand2
 XS2 P2 X2 S2 VDD VSS nor2
-XS2A S2 S2B VDD VSS inv wn=1 wp=2
-XS2B S2B STR2 VDD VSS inv wn=4 wp=8 $ 12 comparators and wire, 0.3 pF
+XS2A S2 S2B VDD VSS inv_1
+XS2B S2B STR2 VDD VSS inv_4 $ 12 comparators and wire, 0.3 pF
 
 * HOLD AFTER POWER-DOWN
 XH1 PD PDS HA VDD VSS nor2
 XH2 H2 H3 HB VDD VSS nor2
 XH3 HA HB HN VDD VSS nand2
-XHA HN HNB VDD VSS inv wn=2.5 wp=5
-XHB HNB PDH VDD VSS inv wn=10 wp=20 $ CMFB switches of four stages
+XHA HN HNB VDD VSS inv_2p5
+XHB HNB PDH VDD VSS inv_10 $ CMFB switches of four stages
 .ends clockgen
 
-.subckt clockgen_delay A Y VDD VSS lengthn=0.15 lengthp=0.15
-* Long NMOS delays the rising output, long PMOS the falling one
-XMP N A VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l={lengthp} ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMN N A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l={lengthn} ad=0.12 as=0.12 pd=1.42 ps=1.42
+.subckt clockgen_gap A Y VDD VSS
+XMP N A VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMN N A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long NMOS delays the rising output
 XI N Y VDD VSS inv
-.ends clockgen_delay
+.ends clockgen_gap
+
+.subckt clockgen_late A Y VDD VSS
+XMP N A VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMN N A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=7 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ two of these delay the rise by 2 ns
+XI N Y VDD VSS inv
+.ends clockgen_late
+
+.subckt clockgen_early A Y VDD VSS
+XMP N A VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=1.1 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ long PMOS delays the falling output by 0.5 ns
+XMN N A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XI N Y VDD VSS inv
+.ends clockgen_early
 
 .subckt clockgen_drive N Y YB VDD VSS
 * Three stages to Y, two to YB, for equal delay into 1 pF
-XA N Y1 VDD VSS inv wn=1 wp=2
-XB Y1 Y2 VDD VSS inv wn=5 wp=10
-XC Y2 Y VDD VSS inv wn=20 wp=40 $ 0.3 ns edges into 1 pF at tt
-XD N YB1 VDD VSS inv wn=3 wp=6
-XE YB1 YB VDD VSS inv wn=20 wp=40
+XA N Y1 VDD VSS inv_1
+XB Y1 Y2 VDD VSS inv_5
+XC Y2 Y VDD VSS inv_20 $ 0.3 ns edges into 1 pF at tt
+XD N YB1 VDD VSS inv_3
+XE YB1 YB VDD VSS inv_20
 .ends clockgen_drive
 
 .subckt clockgen_dff D CK CKB Q VDD VSS
 * MASTER
-XT1 D M CKB CK VDD VSS tgate wn=0.42 wp=0.84
+XT1 D M CKB CK VDD VSS tgate
 XI1 M MB VDD VSS inv
 XI2 MB MF VDD VSS inv
-XT2 MF M CK CKB VDD VSS tgate wn=0.42 wp=0.84
+XT2 MF M CK CKB VDD VSS tgate
 
 * SLAVE
-XT3 MB S CK CKB VDD VSS tgate wn=0.42 wp=0.84
-XI3 S Q VDD VSS inv wn=0.84 wp=1.68
+XT3 MB S CK CKB VDD VSS tgate
+XI3 S Q VDD VSS inv_0p84
 XI4 Q SF VDD VSS inv
-XT4 SF S CKB CK VDD VSS tgate wn=0.42 wp=0.84
+XT4 SF S CKB CK VDD VSS tgate
 .ends clockgen_dff

@@ -39,10 +39,10 @@ XMRDR DR CLK VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1
 * OUTPUT INVERTERS
 * The SR latch loads OL and OR differently in each state, which gave 5 mV of hysteresis.
 * Equal inverters isolate it.
-XINVL OL SET VDD VSS inv wn=0.42 wp=0.84
-XINVR OR RESET VDD VSS inv wn=0.42 wp=0.84
+XINVL OL SET VDD VSS inv
+XINVR OR RESET VDD VSS inv
 
 * SR LATCH
-XLATQ RESET QB Q VDD VSS nor2 wn=0.84 wp=1.68
-XLATQB SET Q QB VDD VSS nor2 wn=0.84 wp=1.68
+XLATQ RESET QB Q VDD VSS nor2_0p84
+XLATQB SET Q QB VDD VSS nor2_0p84
 .ends comparator

@@ -3,18 +3,18 @@ XSB CAL_SHIFT CAL_SHIFTB VDD VSS inv
 
 * THRESHOLD SELECT
 * CAL_SHIFT moves every threshold up by a quarter of Vref: -1/2, 0, +1/2 become -1/4, +1/4, +3/4.
-XM1P T4 R1P CAL_SHIFTB CAL_SHIFT VDD VSS tgate_lvt
-XS1P T6 R1P CAL_SHIFT CAL_SHIFTB VDD VSS tgate_lvt
-XM1N T12 R1N CAL_SHIFTB CAL_SHIFT VDD VSS tgate_lvt
-XS1N T10 R1N CAL_SHIFT CAL_SHIFTB VDD VSS tgate_lvt
-XM2P T8 R2P CAL_SHIFTB CAL_SHIFT VDD VSS tgate_lvt
-XS2P T10 R2P CAL_SHIFT CAL_SHIFTB VDD VSS tgate_lvt
-XM2N T8 R2N CAL_SHIFTB CAL_SHIFT VDD VSS tgate_lvt
-XS2N T6 R2N CAL_SHIFT CAL_SHIFTB VDD VSS tgate_lvt
-XM3P T12 R3P CAL_SHIFTB CAL_SHIFT VDD VSS tgate_lvt
-XS3P T14 R3P CAL_SHIFT CAL_SHIFTB VDD VSS tgate_lvt
-XM3N T4 R3N CAL_SHIFTB CAL_SHIFT VDD VSS tgate_lvt
-XS3N T2 R3N CAL_SHIFT CAL_SHIFTB VDD VSS tgate_lvt
+XM1P T4 R1P CAL_SHIFTB CAL_SHIFT VDD VSS tgate_lvt_1
+XS1P T6 R1P CAL_SHIFT CAL_SHIFTB VDD VSS tgate_lvt_1
+XM1N T12 R1N CAL_SHIFTB CAL_SHIFT VDD VSS tgate_lvt_1
+XS1N T10 R1N CAL_SHIFT CAL_SHIFTB VDD VSS tgate_lvt_1
+XM2P T8 R2P CAL_SHIFTB CAL_SHIFT VDD VSS tgate_lvt_1
+XS2P T10 R2P CAL_SHIFT CAL_SHIFTB VDD VSS tgate_lvt_1
+XM2N T8 R2N CAL_SHIFTB CAL_SHIFT VDD VSS tgate_lvt_1
+XS2N T6 R2N CAL_SHIFT CAL_SHIFTB VDD VSS tgate_lvt_1
+XM3P T12 R3P CAL_SHIFTB CAL_SHIFT VDD VSS tgate_lvt_1
+XS3P T14 R3P CAL_SHIFT CAL_SHIFTB VDD VSS tgate_lvt_1
+XM3N T4 R3N CAL_SHIFTB CAL_SHIFT VDD VSS tgate_lvt_1
+XS3N T2 R3N CAL_SHIFT CAL_SHIFTB VDD VSS tgate_lvt_1
 
 * COMPARATORS
 XC1 VDD VSS INP INN R1P R1N STR F0 FB0 comparator

@@ -2,8 +2,8 @@
 * POWER-DOWN SWITCHES
 * Top and bottom switches have about equal on-resistance, so the span shrinks evenly and
 * T8 stays at the middle.
-XPDB PD PDB VDD VSS inv wn=2 wp=4
-XPDI PDB PDI VDD VSS inv wn=4 wp=8 $ drives the wide top switch
+XPDB PD PDB VDD VSS inv_2
+XPDI PDB PDI VDD VSS inv_4 $ drives the wide top switch
 XMTOP TOP PDI VREFP VREFP sky130_fd_pr__pfet_01v8 w=480 l=0.15 ad=139.2 as=139.2 pd=960.58 ps=960.58 $ 10 Ohm, own n-well on VREFP
 XMBOT BOT PDB VREFN VSS sky130_fd_pr__nfet_01v8 w=120 l=0.15 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ 9 Ohm
 

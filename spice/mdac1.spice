@@ -36,7 +36,7 @@ CBFN OUTN VSS 10f
 XMTP SUMP P1E VCMI VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 100 ps into 0.5 pF, opens first
 XMTN SUMN P1E VCMI VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * The short waits for the late P1 so that the next stage's comparators have decided first.
-XSHORT OUTP OUTN P1D P1DB VDD VSS tgate_lvt wn=2 wp=4
+XSHORT OUTP OUTN P1D P1DB VDD VSS tgate_lvt_2
 CWSP SUMP VSS 8f $ wire, summing node
 CWSN SUMN VSS 8f
 CWOP OUTP VSS 15f $ wire, output to stage 2

@@ -29,7 +29,7 @@ CBFN OUTN VSS 3f
 XMTP SUMP PSE VCMI VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.13 pF, opens first
 XMTN SUMN PSE VCMI VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * The short waits for the late sampling phase so that the next stage's comparators have decided first.
-XSHORT OUTP OUTN PSD PSDB VDD VSS tgate_lvt wn=1 wp=2
+XSHORT OUTP OUTN PSD PSDB VDD VSS tgate_lvt_1
 CWSP SUMP VSS 4f $ wire, summing node
 CWSN SUMN VSS 4f
 CWOP OUTP VSS 10f $ wire, output to the next stage
@@ -49,8 +49,8 @@ XCP SUMP BP sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35 $ 12.5 fF, stage-2 kT/C sha
 XCN SUMN BN sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
 CBP BP VSS 2f $ bottom plate
 CBN BN VSS 2f
-XINP INP BP PS PSB VDD VSS tgate_lvt wn=0.5 wp=1
-XINN INN BN PS PSB VDD VSS tgate_lvt wn=0.5 wp=1
+XINP INP BP PS PSB VDD VSS tgate_lvt_0p5
+XINN INN BN PS PSB VDD VSS tgate_lvt_0p5
 XMRPP BP RPB VREFP VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2 kOhm, 25 ps into the unit
 XMRPN BN RP VREFN VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 XMRNP BP RN VREFN VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58

@@ -44,7 +44,7 @@ C_XB XB VSS 3f $ wire
 * In the sampling phase the summing nodes sit on VCMI with no feedback, and the offset alone would
 * saturate the output stage against the MDAC's output short. Shorting the first-stage outputs
 * balances the output stage, so the short leaves no differential charge on the feedback capacitors.
-XRST XA XB PS PSB VDD VSS tgate_lvt wn=1 wp=2
+XRST XA XB PS PSB VDD VSS tgate_lvt_1
 
 * OUTPUT STAGE
 XMOA OUTP XA VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 m=10 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ 100 uA, 0.6 of the ota1 output gm for the 180 fF load
@@ -65,34 +65,34 @@ C_CCB OUTN VSS 7f $ bottom plate
 * CMFB CLOCKS
 * The sense switches close a few gate delays after the reference switches open, so the
 * held charge is not disturbed when PDH falls.
-XIPDH PDH PDHB VDD VSS inv wn=0.42 wp=0.84
-XID1 PDH PDHD1 VDD VSS inv wn=0.42 wp=0.84
-XID2 PDHD1 PDHD2 VDD VSS inv wn=0.42 wp=0.84
-XID3 PDHD2 PDHD3 VDD VSS inv wn=0.42 wp=0.84
-XID4 PDHD3 PDHD VDD VSS inv wn=0.42 wp=0.84
-XISE PDH PDHD SEN VDD VSS nor2 wn=0.42 wp=1.68
-XISEB SEN SENB VDD VSS inv wn=0.42 wp=0.84
-XIRF PSB PDHB RF VDD VSS nand2 wn=0.84 wp=0.84
-XIRFB RF RFB VDD VSS inv wn=0.42 wp=0.84
-XISH PAB PDH SH VDD VSS nor2 wn=0.42 wp=1.68
-XISHB SH SHB VDD VSS inv wn=0.42 wp=0.84
+XIPDH PDH PDHB VDD VSS inv
+XID1 PDH PDHD1 VDD VSS inv
+XID2 PDHD1 PDHD2 VDD VSS inv
+XID3 PDHD2 PDHD3 VDD VSS inv
+XID4 PDHD3 PDHD VDD VSS inv
+XISE PDH PDHD SEN VDD VSS nor2
+XISEB SEN SENB VDD VSS inv
+XIRF PSB PDHB RF VDD VSS nand2
+XIRFB RF RFB VDD VSS inv
+XISH PAB PDH SH VDD VSS nor2
+XISHB SH SHB VDD VSS inv
 
 * FIRST-STAGE CMFB
 * While PDH is high the held capacitors are cut from the amplifier and both of their plates
 * sit on the references, whatever the first stage and the outputs do.
-XT1SA XA S1A SEN SENB VDD VSS tgate_lvt wn=0.42 wp=0.84
-XT1SB XB S1B SEN SENB VDD VSS tgate_lvt wn=0.42 wp=0.84
-XT1HA S1A VXREF PDH PDHB VDD VSS tgate_lvt wn=0.42 wp=0.84
-XT1HB S1B VXREF PDH PDHB VDD VSS tgate_lvt wn=0.42 wp=0.84
-XT1HC CMC1 VBN PDH PDHB VDD VSS tgate_lvt wn=0.42 wp=0.84
+XT1SA XA S1A SEN SENB VDD VSS tgate_lvt
+XT1SB XB S1B SEN SENB VDD VSS tgate_lvt
+XT1HA S1A VXREF PDH PDHB VDD VSS tgate_lvt
+XT1HB S1B VXREF PDH PDHB VDD VSS tgate_lvt
+XT1HC CMC1 VBN PDH PDHB VDD VSS tgate_lvt
 XC1HA S1A CMC1 sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4 $ held, 12.5 fF
 XC1HB S1B CMC1 sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
-XT1RA R1A VXREF RF RFB VDD VSS tgate_lvt wn=0.42 wp=0.84
-XT1RB R1B VXREF RF RFB VDD VSS tgate_lvt wn=0.42 wp=0.84
-XT1RC R1C VBN RF RFB VDD VSS tgate_lvt wn=0.42 wp=0.84
-XT1PA R1A S1A SH SHB VDD VSS tgate_lvt wn=0.42 wp=0.84
-XT1PB R1B S1B SH SHB VDD VSS tgate_lvt wn=0.42 wp=0.84
-XT1PC R1C CMC1 SH SHB VDD VSS tgate_lvt wn=0.42 wp=0.84
+XT1RA R1A VXREF RF RFB VDD VSS tgate_lvt
+XT1RB R1B VXREF RF RFB VDD VSS tgate_lvt
+XT1RC R1C VBN RF RFB VDD VSS tgate_lvt
+XT1PA R1A S1A SH SHB VDD VSS tgate_lvt
+XT1PB R1B S1B SH SHB VDD VSS tgate_lvt
+XT1PC R1C CMC1 SH SHB VDD VSS tgate_lvt
 XC1SA R1A R1C sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4 $ switched, equal to held
 XC1SB R1B R1C sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
 C_S1A S1A VSS 1.3f $ bottom plate
@@ -102,19 +102,19 @@ C_R1B R1B VSS 1.3f $ bottom plate
 C_CMC1 CMC1 VSS 2f $ wire
 
 * OUTPUT CMFB
-XT2SA OUTP S2A SEN SENB VDD VSS tgate_lvt wn=0.42 wp=0.84
-XT2SB OUTN S2B SEN SENB VDD VSS tgate_lvt wn=0.42 wp=0.84
-XT2HA S2A VCM PDH PDHB VDD VSS tgate_lvt wn=0.42 wp=0.84
-XT2HB S2B VCM PDH PDHB VDD VSS tgate_lvt wn=0.42 wp=0.84
-XT2HC CMC2 IBIAS PDH PDHB VDD VSS tgate_lvt wn=0.42 wp=0.84
+XT2SA OUTP S2A SEN SENB VDD VSS tgate_lvt
+XT2SB OUTN S2B SEN SENB VDD VSS tgate_lvt
+XT2HA S2A VCM PDH PDHB VDD VSS tgate_lvt
+XT2HB S2B VCM PDH PDHB VDD VSS tgate_lvt
+XT2HC CMC2 IBIAS PDH PDHB VDD VSS tgate_lvt
 XC2HA S2A CMC2 sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4 $ held, 25 fF
 XC2HB S2B CMC2 sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
-XT2RA R2A VCM RF RFB VDD VSS tgate_lvt wn=0.42 wp=0.84
-XT2RB R2B VCM RF RFB VDD VSS tgate_lvt wn=0.42 wp=0.84
-XT2RC R2C IBIAS RF RFB VDD VSS tgate_lvt wn=0.42 wp=0.84
-XT2PA R2A S2A SH SHB VDD VSS tgate_lvt wn=0.42 wp=0.84
-XT2PB R2B S2B SH SHB VDD VSS tgate_lvt wn=0.42 wp=0.84
-XT2PC R2C CMC2 SH SHB VDD VSS tgate_lvt wn=0.42 wp=0.84
+XT2RA R2A VCM RF RFB VDD VSS tgate_lvt
+XT2RB R2B VCM RF RFB VDD VSS tgate_lvt
+XT2RC R2C IBIAS RF RFB VDD VSS tgate_lvt
+XT2PA R2A S2A SH SHB VDD VSS tgate_lvt
+XT2PB R2B S2B SH SHB VDD VSS tgate_lvt
+XT2PC R2C CMC2 SH SHB VDD VSS tgate_lvt
 XC2SA R2A R2C sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4 $ switched, equal to held
 XC2SB R2B R2C sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
 C_S2A S2A VSS 2.5f $ bottom plate
@@ -124,7 +124,7 @@ C_R2B R2B VSS 2.5f $ bottom plate
 C_CMC2 CMC2 VSS 2f $ wire
 
 * POWER-DOWN
-XIPD PD PDB VDD VSS inv wn=0.42 wp=0.84
+XIPD PD PDB VDD VSS inv
 XMPDI IBIAS PDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, off in operation
 XMPDC VBPC PDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, off in operation
 XMPDN VBN PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, off in operation

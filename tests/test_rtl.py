@@ -61,15 +61,18 @@ def test_cosim_wrapper_builds_with_narrow_ports(tmp_path):
 
 
 STAND_IN_INVERTER = """
-.subckt inv A Y VDD VSS wn=0.42 wp=0.84
+.subckt inv A Y VDD VSS
 BINV Y VSS V = v(VDD, VSS) * (1 - u(v(A, VSS) - 0.9))
 .ends inv
+.subckt inv_1p26 A Y VDD VSS
+BINV Y VSS V = v(VDD, VSS) * (1 - u(v(A, VSS) - 0.9))
+.ends inv_1p26
 """
 
 
 def test_cosim_bit_order_through_bridges(tmp_path):
     # Static thermometers D1 = -1, D2 = +2, D3 = 0, D4 = -2, F = 2 give code 445 with reset weights.
-    # A behavioural inverter stands in for the output cells so that no PDK is needed.
+    # Behavioural inverters stand in for the output cells so that no PDK is needed.
     build_dir = tmp_path / "build" / "rtl"
     build_dir.mkdir(parents=True)
     program = build(tmp_path, "birpipe_cosim", ["birpipe_cosim.sv", "birpipe_digital.sv"])
