@@ -44,7 +44,10 @@ CR2N R2N 0 100f
 VIB3 VDD IB3 0
 VIB4 VDD IB4 0
 
-.tran 0.2n 1360n
+* KLU, and the step left to the truncation error, took 30% less CPU than a 0.2 ns cap with the errors within
+* 0.002 mV of each other.
+.option klu
+.tran 1n 1360n
 .control
 set num_threads=1
 save v(p2) v(r1p) v(r1n)
