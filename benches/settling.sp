@@ -44,8 +44,8 @@ CR2N R2N 0 100f
 VIB3 VDD IB3 0
 VIB4 VDD IB4 0
 
-* KLU, and the step left to the truncation error, took 30% less CPU than a 0.2 ns cap with the errors within
-* 0.002 mV of each other.
+* KLU, with the step left to the truncation error instead of a 0.2 ns cap, took 420 s of CPU at tt in place of
+* 1,090 s, and moved the error by 0.003 mV.
 .option klu
 .tran 1n 1360n
 .control
