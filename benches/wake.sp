@@ -5,7 +5,7 @@ power-down and wake of the whole converter with preloaded weights
 .include ../spice/core.spice
 .include ../spice/digital.spice
 .include ../spice/birpipe.spice
-* A whole-converter run of 80 cycles. A Newton tolerance of 1e-3 keeps node errors near 1 mV, 0.13 LSB at the
+* A whole-converter run of 77 cycles. A Newton tolerance of 1e-3 keeps node errors near 1 mV, 0.13 LSB at the
 * stage-1 output, and a charge tolerance of 100 fC halves the time points and moved the residues by under 1 mV in a 4-cycle check.
 * KLU factors the 12,900 equations in a quarter of the time that the default sparse solver takes.
 .option reltol=1e-3 chgtol=1e-13 klu
@@ -37,11 +37,14 @@ VINN inn_source 0 0.813575
 RINN inn_source INN 200
 
 * CONTROL
-* Power-down from 3.02 us to 5.02 us, with CLK running.
-VRST rst_source 0 pwl(0 0 120n 0 120.2n {vdd})
+* RST_N rises before the first CLK edge, so the logic leaves reset at 150 ns and the eighth valid
+* code comes out at 2.6 us. Power-down from 2.62 us to 4.62 us, with CLK running.
+VRST rst_source 0 pwl(0 0 20n 0 20.2n {vdd})
 RRST rst_source RST_N 1k
-VPD pd_source 0 pwl(0 0 3.02u 0 3.0202u {vdd} 5.02u {vdd} 5.0202u 0)
-RPD pd_source PD 1k
+* PD comes straight from its source, like the weight-port pins. Through 1 kOhm the charge that its 39 gates
+* kick back at each CLK edge moved it by a few millivolts, and the awake cycles took 1.5 times the Newton
+* iterations per time point at tt and twice at ff_hot.
+VPD PD 0 pwl(0 0 2.62u 0 2.6202u {vdd} 4.62u {vdd} 4.6202u 0)
 VREQ CAL_REQ 0 0
 
 * WEIGHT PRELOAD
@@ -81,10 +84,12 @@ CLR10 W_RDATA10 0 5f
 CLR11 W_RDATA11 0 5f
 CLR12 W_RDATA12 0 5f
 
-.tran 1n 8.1u
+* The record holds a wake of up to 2 us and the 1 us of codes after it.
+.tran 1n 7.65u
 .control
 set num_threads=1
 save v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9) v(code_valid) v(cal_done) i(vivdd) i(virefp) i(virefn) i(vivcm)
 run
+rusage all
 wrdata wake.data v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9) v(code_valid) v(cal_done) i(vivdd) i(virefp) i(virefn) i(vivcm)
 .endc

@@ -8,7 +8,7 @@ import convert  # noqa: E402
 
 PERIOD = 100e-9
 FIRST_FALL = 100e-9          # CODE is registered on falling CLK edges
-SLEEP, RELEASE = 3.02e-6, 5.02e-6
+SLEEP, RELEASE = 2.62e-6, 4.62e-6
 NAMES = [f"code{bit}" for bit in range(10)] + ["code_valid", "cal_done", "i(vivdd)", "i(virefp)", "i(virefn)", "i(vivcm)"]
 
 
