@@ -14,4 +14,7 @@ to 11 per point, and `vntol=1e-5` gave 5.3 at tt and 6.0 at ff_hot, so we did no
 Fix: the wake deck drives PD straight from its source, as both benches already drive CAL_REQ and the weight port.
 RST_N now rises before the first CLK edge and the sleep starts after exactly eight valid codes, so the deck runs
 76.5 cycles instead of 81. Over the 2 us of power-down the bias nodes, CMFB capacitors, ladder taps and OTA outputs
-reach their power-down levels within 1.5 us, so the wake starts from the state that a long sleep leaves.
+come within 0.1 mV of their final power-down levels within 1.6 us (a 2.5 us run at tt), so the wake starts from
+the state that a long sleep leaves. The exception is the folded-cascode nodes of the stage 2 and 4 amplifiers,
+where every device is off and leakage still moves them by up to 4 mV/us. The amplifier currents set them again as
+the bias returns; a longer sleep has not been simulated.
