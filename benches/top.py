@@ -59,7 +59,10 @@ class Bench:
 * A whole-converter run takes 60 cycles. A Newton tolerance of 1e-3 keeps node errors near 1 mV, 0.13 LSB at the
 * stage-1 output, and a charge tolerance of 100 fC halves the time points and moved the residues by under 1 mV in a 4-cycle check.
 * KLU factors the 12,900 equations in a quarter of the time that the default sparse solver takes.
-.option reltol=1e-3 chgtol=1e-13 klu
+* The calibration lines into stage 1 sit at 0 V and are kicked by the gates they drive at every clock edge.
+* Against the default absolute tolerances (1 pA, 1 uV) that took twice the Newton iterations per time point at
+* ss_hot; 100 pA and 10 uV lie far below anything that a figure resolves.
+.option reltol=1e-3 chgtol=1e-13 klu abstol=1e-10 vntol=1e-5
 {levels}
 
 * SUPPLY AND REFERENCES
