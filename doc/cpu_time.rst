@@ -1,99 +1,136 @@
-CPU time of the whole-converter runs
-====================================
+CPU time
+========
 
-The converter has 2,292 MOSFETs in transient (27 comparators of 25, mdac1 436, three mdac2 142 each, four
-amplifiers 105 each, clockgen 220) plus the logic in d_cosim. Every run pays about 175 s to read the netlist and
-solve the operating point before its transient starts.
+The converter has 2,292 MOSFETs in transient (27 comparators of 25, mdac1 436, three mdac2 of 142, four amplifiers
+of 105, clockgen 220) plus the logic in d_cosim. Two benches run the whole converter: ``cal_ramp`` for 61.5 cycles
+(settle count, 28 calibration slots, 13 ramp points, latency) and ``wake`` for 76.5 cycles, 20 of them in
+power-down. Both run at the four corners, so CI starts eight whole-converter runs. Each is one ngspice thread, and
+CI has eight cores, so the CI wall time is set by the slowest run plus the time that it waited for a free core.
 
-We timed the converter at tt on the way, each run beside six to seven other simulations on the eight cores:
+Budget
+------
 
-.. list-table::
-   :header-rows: 1
-
-   * - Run
-     - Cycles
-     - Transient time points
-     - Transient CPU
-     - Per cycle
-   * - ``tran 0.1n``, reltol 1e-4 (first deck)
-     - 3.5
-     - about 3,700 a 350 ns
-     - not finished; about 220 s a cycle from its progress
-     - 220 s
-   * - ``tran 1n``, reltol 1e-3, ten cycles (the ``cal_ramp`` testbench stopped after ten cycles)
-     - 10.5
-     - 8,223 (2,058 rejected)
-     - 905 s
-     - 86 s
-   * - as above, 4.5 cycles, default charge tolerance
-     - 4.5
-     - 3,266
-     - 503 s
-     - 112 s
-   * - as above, charge tolerance 100 fC
-     - 4.5
-     - 1,658
-     - 324 s
-     - 72 s
-
-The step cap of ``tran 0.1n``, not the circuit, set the first run's time points. With ``tran 1n`` and a charge
-tolerance of 100 fC the whole-converter benches take about 70 s a cycle under full load: ``cal_ramp`` runs 61
-cycles and ``wake`` 81, of which 20 are in power-down and cheap. Both benches have ``minutes = 110``. CI runs
-the four corners of both at once, so its wall time is set by the slowest of those eight runs.
-
-Solver and step options
------------------------
-
-We compared solver and step options on a 6.5-cycle run at tt (``tran 1n``, reltol 1e-3, charge tolerance 100 fC),
-two to four runs at once on the eight cores, in the run folders of 2026-12-21. Every run spent about 156 s
-expanding subcircuits and parameters and 47 s parsing before its operating point: each kit MOSFET carries its own
-copy of the binned model cards, so the deck grows to 512,000 lines and 2.3 GB.
+The CI run of 2026-12-21 at 13:25 (commit 7a0904e, a fresh clone with an empty HOME) took 2,693 s of wall time
+and 304 minutes of CPU time (user and system). The whole-converter runs took these minutes, each one thread, read
+from the times of each run's files:
 
 .. list-table::
    :header-rows: 1
 
-   * - Options
-     - Time points (rejected)
-     - Newton iterations
-     - Transient CPU
-   * - default sparse solver
-     - 2,644
-     - 12,164
-     - 319 s
-   * - KLU
-     - 2,511 (557)
-     - 11,303
-     - 179 to 195 s
-   * - KLU, step cap 5 ns
-     - 2,266 (606)
-     - 16,780
-     - 266 s
-   * - KLU, Gear integration
-     - 3,447 (832)
-     - 16,134
-     - 291 s
-   * - KLU, ``trtol=10``
-     - 2,511 (557)
-     - 11,303
-     - 203 s, same waveforms as KLU
+   * - Bench
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - ``settling``
+     - 7.0
+     - 7.3
+     - 7.0
+     - 6.7
+   * - ``wake``
+     - 33.7
+     - 34.4
+     - 36.7
+     - 33.1
+   * - ``cal_ramp``
+     - 33.4
+     - 35.9
+     - 37.7
+     - 31.8
 
-KLU cuts the factor time from 90 s to 25 s and the solve time from 38 s to 7 s, and both whole-converter benches
-now use it. A longer step cap or Gear integration costs more Newton iterations than it saves in time points. Each
-cycle spends about two thirds of its time points within 5 ns of the two CLK edges.
+Every other bench took under half a minute a run (``input_switch`` 25 s, ``bias_startup`` 4 to 6 s, both loop
+benches 1 to 2 s, ``logic`` and ``reset`` under 1 s). ``comparator``, ``ladder`` and ``clockgen`` have no row, so
+``signoff run`` does not start them. The four ``settling`` runs start first and hold four cores, so ``cal_ramp``
+starts about 7.5 minutes in, and its ss_hot run, the longest at 37.7 minutes, ends the sign-off at about 45
+minutes. The bench limit is 90 minutes for both whole-converter benches, about two and a half times their longest
+run.
 
-The whole CI run of 2026-12-20 on a fresh clone started eight whole-converter runs together, four corners of each
-bench. Each ``cal_ramp`` run took 4,300 to 4,400 s of wall time (tt 4,390 s), about 70 s a cycle. The ``wake``
-runs had not finished after 5,400 s, the 90 minutes then set, and were stopped, so their figures are not known;
-``minutes`` is now 110. The whole CI run took 91 minutes of wall time and ended in SIGNOFF FAIL: the wake rows had
-no value, and the misses of convert_corners and bias_startup at ss_cold were not yet on the pending list (they are
-now). Its CPU time was not recorded, since the run ended through the failing sign-off before the script's
-closing lines. The CI aim of 30 minutes is not met: the eight
-long runs alone need about 95 minutes on eight cores.
+Per cycle at tt
+---------------
 
-The CI run of 2026-12-21 on a fresh clone ran the design with the threshold-referenced bias, the low-threshold
-switches and KLU. Its four ``wake`` runs started with the first block benches, and the four ``cal_ramp`` runs 16
-minutes later, once the block benches had left their slots. ``cal_ramp`` took 43 to 45 minutes of wall time at tt,
-ss_cold and ff_hot and 86 at ss_hot, and ``wake`` 69 minutes at tt and 77 at ss_hot. The ``wake`` runs at ss_cold
-and ff_hot had not finished after the 110-minute bench limit and were stopped. The whole run took 6,615 s of wall
-time and 628 minutes of CPU time (user and system) and ended in SIGNOFF FAIL. The CI aim of 30 minutes is not met: the eight whole-converter runs need
-more than 440 core-minutes on eight cores.
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - Set-up before the transient
+     - Transient CPU per cycle
+     - Newton iterations per time point
+   * - ``cal_ramp`` before this work (CI run of 2026-12-21)
+     - about 175 s
+     - about 44 s under full load
+     - 4.9
+   * - ``cal_ramp`` with fixed-size gate cells (run of 2026-12-21, 11:00)
+     - 14 s
+     - 44 s (2,705 s for 61.5 cycles, beside nine other simulations)
+     - 4.6
+   * - ``wake`` before this work (CI run of 2026-12-21; iterations from its first 1.5 us)
+     - about 175 s
+     - about 50 s (69 minutes for 81 cycles)
+     - 6.7
+   * - ``wake`` with PD driven from its source (signoff sim at ss_cold and ff_hot, 12:05)
+     - 14 s
+     - 25 s (1,898 to 1,914 s for 76.5 cycles, 20 of them in power-down)
+     - 4.5 to 4.6
+   * - ``cal_ramp`` with the absolute tolerances as well (signoff sim, 12:36, five simulations at once)
+     - 14 s
+     - 24 s (1,495 s), codes equal to the run above
+     - 4.4
+   * - ``cal_ramp`` in the CI run at 13:25, eight simulations at once
+     - 11 s
+     - 32 s (1,990 s)
+     - 4.4
+   * - ``wake`` in the CI run at 13:25
+     - 14 s
+     - 26 s (2,005 s)
+     - 4.2
+
+The target of 25 s a cycle at tt is met with five simulations on the eight cores, and missed by 7 s a cycle for
+``cal_ramp`` with all eight busy, which is how CI runs it.
+
+What changed
+------------
+
+- **Gate cells of fixed size.** signoff's ``.spiceinit`` sets ``ngbehavior=hsa``, in which ngspice keeps only the
+  model bin that a device needs when its w and l are plain numbers. The gate cells took their sizes as parameters,
+  so each of their 1,602 devices carried all 40 to 48 bins. Each size in use is now its own cell (``inv_4`` is an
+  inverter with a 4 um NMOS). The set-up before the transient fell from about 175 s to 14 s. The block benches gave
+  the same figures to the fifth digit (comparator, ladder, bias_startup, input_switch, both loop benches,
+  clockgen, at tt).
+- **Settling bench.** KLU, and the step left to the truncation error instead of a 0.2 ns cap: 1,088 s of CPU at
+  tt became 415 s, and the error moved from 0.0177 to 0.0153 mV at tt. At ss_hot it moved from 0.018 to 0.057 mV
+  (CI run at 13:25), still a seventeenth of the 1 mV limit. The deck holds four of CI's eight cores at the
+  start, so ``cal_ramp`` waits for it.
+- **Wake deck.** PD came through 1 kOhm, and the charge that its gates kick back cost 1.5 times the Newton
+  iterations per time point at tt and twice at ff_hot (``doc/notes/wake-pd-source.md``). PD now comes straight
+  from its source. RST_N rises before the first CLK edge and the sleep follows exactly eight valid codes, so the
+  deck runs 76.5 cycles instead of 81. The wake figure's own definition needs about 76: reset, settle count and
+  latency (18), eight codes, 20 cycles of power-down, and after release room for a wake up to 2 us plus the 1 us
+  of codes that must follow it. The plan's 45 cycles can't hold that definition.
+- **ss_hot.** The calibration deck needed twice the Newton iterations per time point at ss_hot. The calibration
+  lines into stage 1 sit at 0 V and are kicked at every clock edge, and near 0 V the default absolute tolerances
+  (1 uV, 1 pA) govern the convergence test. With ``abstol=1e-10 vntol=1e-5`` ss_hot came down from 8.8 to 4.8
+  iterations per point, the tt figure, in 900 ns cuts of the deck (``doc/notes/sshot-convergence.md``). Over the
+  whole run ss_hot now needs 5.1 iterations per point against 4.4 at tt, and its CI run took 37.7 minutes
+  against 86 before. The tt codes are the same with and without these tolerances.
+
+Tried and not kept
+------------------
+
+- ``.option bypass=1`` on ``cal_ramp`` at tt (run of 2026-12-21, 10:34): 16% less transient CPU (2,266 s against
+  2,705 s), but the codes moved by up to 2 LSB at the top of the ramp, the gain from 515.2 to 516.9 LSB/V and the
+  fit error from 0.865 to 0.908 LSB. Its error is of the size that the rows judge, so neither whole-converter deck
+  uses it. On the settling deck it moved the error from 0.015 to 0.086 mV.
+- An inverter pair at the PD pin, or a 50 Ohm source, in place of the straight drive: 5.4 to 11 iterations per
+  point in the first 700 ns at tt and ff_hot.
+- On the calibration lines, 30 fF of wire load each, or output drivers four times as wide: no change at ss_hot.
+- A charge tolerance of 3e-13 or looser gave a wrong stage-1 decision, and Gear integration cost 42% more (earlier
+  runs of 2026-12-21); the decks keep 1e-13 and trapezoidal integration.
+
+The way to 30 minutes
+---------------------
+
+The eight whole-converter runs need 32 to 38 minutes each under full load, so CI can't reach 30 minutes by
+solver options alone. Small logic gates are 70% of the MOSFETs and device evaluation 75% of the transient CPU. The
+next steps are fewer logic devices where a design would share them anyway (the CMFB phases made once in the clock
+generator instead of in each amplifier, a leaner decode in the stage-1 units) and a ``cal_ramp`` that spends fewer
+awake cycles before the calibration starts.

@@ -25,21 +25,24 @@ named beside it; `signoff sim signoff/birpipe.toml BENCH --corner C` repeats one
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
-| settling: stage-1 residue error 45 ns into amplification | 1 mV | 0.017 (tt), 0.011 (ss_cold), 0.018 (ss_hot), 0.015 (ff_hot) mV | CI run of 2026-12-21, `settling` |
-| phase_margin: ota1 at beta 0.19 | 55 deg | 80.3 (tt), 83.3 (ss_cold), 81.8 (ss_hot), 79.6 (ff_hot) deg | CI run of 2026-12-21, `ota1_loop` |
+| settling: stage-1 residue error 45 ns into amplification | 1 mV | 0.015 (tt), 0.019 (ss_cold), 0.057 (ss_hot), 0.012 (ff_hot) mV | CI run of 2026-12-21 at 13:25, `settling` |
+| phase_margin: ota1 at beta 0.19 | 55 deg | 80.3 (tt), 83.3 (ss_cold), 81.8 (ss_hot), 79.6 (ff_hot) deg | CI run of 2026-12-21 at 13:25, `ota1_loop` |
 | ota1 crossover at beta 0.19 (budget 50 MHz at tt, 40 at ss_hot) | | 54.3 (tt), 57.1 (ss_cold), 44.2 (ss_hot), 51.4 (ff_hot) MHz | same |
 | ota1 phase margin at beta 1, for information | | 60.3 (tt), 65.4 (ss_cold), 64.1 (ss_hot), 54.1 (ff_hot) deg | same |
-| phase_margin_back: ota2 at beta 0.18 | 55 deg | 77.2 (tt), 78.4 (ss_cold), 78.1 (ss_hot), 77.3 (ff_hot) deg | CI run of 2026-12-21, `ota2_loop` |
-| input_switch (own row): stage-1 input switch, 0.4 to 1.4 V | 200 Ohm | 100.8 Ohm (ss_cold) | CI run of 2026-12-21, `input_switch` |
-| bias_startup: bias cell within 2% of its working state | 500 ns | 69.9 (tt), 80.8 (ss_cold), 93.9 (ss_hot), 67.8 (ff_hot) ns; working state 20.6, 19.4, 17.8 and 21.9 uA | CI run of 2026-12-21, `bias_startup` |
-| reset: unknown outputs after reset in Icarus | 0 | 0 | CI run of 2026-12-21, `reset` |
-| logic_cases (own row): failures of the Icarus logic bench | 0 | 0 (28,735 checks) | CI run of 2026-12-21, `logic` |
-| convert_typical: calibration, then a 12-point ramp, worst distance from the best-fit line | 1 LSB | 0.86 LSB (tt), ramp gain 515 LSB/V, over-range code 1023 | CI run of 2026-12-21, `cal_ramp` |
-| convert_corners: the same at every corner | 1.5 LSB | 0.96 (ff_hot), 0.78 (ss_hot), 6.12 (ss_cold, missed) LSB; the over-range point gives 1022 at ss_cold and ss_hot | same |
+| phase_margin_back: ota2 at beta 0.18 | 55 deg | 77.2 (tt), 78.4 (ss_cold), 78.1 (ss_hot), 77.3 (ff_hot) deg | CI run of 2026-12-21 at 13:25, `ota2_loop` |
+| input_switch (own row): stage-1 input switch, 0.4 to 1.4 V | 200 Ohm | 100.8 Ohm (ss_cold) | CI run of 2026-12-21 at 13:25, `input_switch` |
+| bias_startup: bias cell within 2% of its working state | 500 ns | 69.9 (tt), 80.8 (ss_cold), 93.9 (ss_hot), 67.8 (ff_hot) ns; working state 20.6, 19.4, 17.8 and 21.9 uA | CI run of 2026-12-21 at 13:25, `bias_startup` |
+| reset: unknown outputs after reset in Icarus | 0 | 0 | CI run of 2026-12-21 at 13:25, `reset` |
+| logic_cases (own row): failures of the Icarus logic bench | 0 | 0 | CI run of 2026-12-21 at 13:25, `logic` |
+| convert_typical: calibration, then a 12-point ramp, worst distance from the best-fit line | 1 LSB | 0.86 LSB (tt), ramp gain 515 LSB/V, over-range code 1023 | CI run of 2026-12-21 at 13:25, `cal_ramp` |
+| convert_corners: the same at every corner | 1.5 LSB | 0.86 (tt), 0.78 (ss_cold), 0.78 (ss_hot), 0.96 (ff_hot) LSB; the over-range point gives 1022 at ss_cold and ss_hot | same |
 | active_power: VDD and reference pins over the ramp | 12 mW | 3.73 mW (tt) | same |
-| wake: release to a code within 2 LSB of the pre-sleep code | 2 us | 1.68 us (tt), 1.68 us (ss_hot); no figure at ss_cold and ff_hot, whose runs did not finish within the 110-minute bench limit (ff_hot 1.68 us in `signoff sim` of 2026-12-21, before the switch fixes) | CI run of 2026-12-21, `wake` |
-| powerdown_current: VDD and reference pins, last 0.5 us of power-down | 10 uA | 21.6 uA (ff_hot, missed; leakage, see `doc/notes/powerdown-leakage.md`) | `signoff sim` of 2026-12-21, before the switch fixes; 21.8 uA in a private per-block run after them |
+| wake: release to a code within 2 LSB of the pre-sleep code | 2 us | 1.68 us at tt, ss_cold, ss_hot and ff_hot | CI run of 2026-12-21 at 13:25, `wake` |
+| powerdown_current: VDD and reference pins, last 0.5 us of power-down | 10 uA | 21.6 uA (ff_hot, missed; leakage, see `doc/notes/powerdown-leakage.md`); 0.71 (tt), 0.56 (ss_cold), 0.85 (ss_hot) uA | same |
 | model_agreement, sndr, sfdr | | no model yet | |
+
+The run at 13:25 ended in SIGNOFF FAIL for one reason only: convert_corners still stood on the pending list,
+although it was met at every corner. The row has been taken off the list since.
 
 The rows not yet met or not yet built are listed in `signoff/pending`, which CI prints.
 

@@ -73,7 +73,7 @@ Icarus passes each port to d_cosim as one 32-bit word, so a port wider than 32 b
 | result[0:24] | code[0..9], code_valid, cal_done, w_rdata[0..12] |
 | drive[0:15] | cal_en, cal_therm[0..5], cal_vcm[0..7], cal_shift |
 
-In spice/digital.spice every input has a 3 fF load and an adc_bridge with a single 0.9 V threshold, since a level between two thresholds would reach the logic as X, and an X on CLK counts as an edge. d_cosim has a 0.3 ns output delay for clock to output. Outputs leave through dac_bridge at 0 and 1.8 V with 0.2 ns edges, and the 16 calibration outputs pass through two inverters on VDD (spice/inv.spice) that stand for the output buffers. The model's sim_args holds `$ROOT/build/rtl/birpipe_cosim.vvp`, built by `make rtl`.
+In spice/digital.spice every input has a 3 fF load and an adc_bridge with a single 0.9 V threshold, since a level between two thresholds would reach the logic as X, and an X on CLK counts as an edge. d_cosim has a 0.3 ns output delay for clock to output. Outputs leave through dac_bridge at 0 and 1.8 V with 0.2 ns edges, and the 16 calibration outputs pass through two inverters on VDD (spice/inv.spice, then spice/inv_1p26.spice) that stand for the output buffers. The model's sim_args holds `$ROOT/build/rtl/birpipe_cosim.vvp`, built by `make rtl`.
 
 ## Testbench
 
