@@ -59,7 +59,7 @@ Per cycle at tt
      - about 175 s
      - about 44 s under full load
      - 4.9
-   * - ``cal_ramp`` with fixed-size gate cells (run of 2026-12-21, 11:00)
+   * - ``cal_ramp`` with fixed-size gate cells (signoff sim of 2026-12-21, 10:34)
      - 14 s
      - 44 s (2,705 s for 61.5 cycles, beside nine other simulations)
      - 4.6
