@@ -120,8 +120,8 @@ Tried and not kept
   2,705 s), but the codes moved by up to 2 LSB at the top of the ramp, the gain from 515.2 to 516.9 LSB/V and the
   fit error from 0.865 to 0.908 LSB. Its error is of the size that the rows judge, so neither whole-converter deck
   uses it. On the settling deck it moved the error from 0.015 to 0.086 mV.
-- An inverter pair at the PD pin, or a 50 Ohm source, in place of the straight drive: 5.4 to 11 iterations per
-  point in the first 700 ns at tt and ff_hot.
+- An inverter pair at the PD pin, or a 50 Ohm source, in place of the straight drive: 5.1 to 12 iterations per
+  point between 300 and 700 ns at tt and ff_hot.
 - On the calibration lines, 30 fF of wire load each, or output drivers four times as wide: no change at ss_hot.
 - A charge tolerance of 3e-13 or looser gave a wrong stage-1 decision, and Gear integration cost 42% more (earlier
   runs of 2026-12-21); the decks keep 1e-13 and trapezoidal integration.

@@ -3,8 +3,8 @@ Design review
 
 The plan was reviewed before any circuit existed, by working concrete cases through it by hand, and the plan was
 fixed before design work began. A second reading of the plan and the specification found three more cases, which
-were then run against the first circuit. The first circuit's own review added the C rows. The table keeps each finding, its fix, and the test or run that covers
-it. "Pending" names the row of ``signoff/pending`` that stands for the missing part.
+were then run against the first circuit, and the first circuit's own review added the C rows. The table keeps
+each finding, its fix, and the test or run that covers it. "Pending" names the row of ``signoff/pending`` that stands for the missing part.
 
 .. list-table::
    :header-rows: 1
@@ -112,8 +112,8 @@ it. "Pending" names the row of ``signoff/pending`` that stands for the missing p
        bit-exact, changes with it.
      - Icarus bench (the correction as planned).
    * - C1
-     - The first whole-converter CI run took 6,615 s of the 7,200 allowed, and the wake runs at ss_cold and ff_hot
-       did not finish within their 110-minute limit.
+     - The CI run of 2026-12-21 (02:57) took 6,615 s of the 7,200 allowed, and the wake runs at ss_cold and
+       ff_hot did not finish within their 110-minute limit.
      - blocks CI
      - Gate cells of fixed size; the settling deck on KLU; PD driven straight from its source in the wake deck,
        which also runs 76.5 cycles instead of 81; absolute tolerances of 100 pA and 10 uV in both whole-converter

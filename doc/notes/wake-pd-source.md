@@ -8,8 +8,9 @@ Cause: PD reached the converter through 1 kOhm. The pin feeds 39 gates in the bi
 OTAs and the clock generator's synchronizer, and the charge they kick back moved PD by -4.2 and +2.6 mV at every
 rising CLK edge. Each time point then needed more Newton passes. Taking the resistor out of the wake deck gave 4.6
 iterations per point at tt and 4.5 at ff_hot (from 6.7 and 7.6 over the first 1.5 us); adding it to the
-calibration deck raised that deck from 4.5 to 6.1. A 50 Ohm source or an inverter pair at the pin still gave 5.4
-to 11 per point, and `vntol=1e-5` gave 5.3 at tt and 6.0 at ff_hot, so we did not use them.
+calibration deck raised that deck from 4.5 to 6.1. A 50 Ohm source or an inverter pair at the pin still gave 5.1
+to 12 per point between 300 and 700 ns, and `vntol=1e-5` gave 5.3 at tt and 6.0 at ff_hot over the first 700 ns,
+so we did not use them for PD.
 
 Fix: the wake deck drives PD straight from its source, as both benches already drive CAL_REQ and the weight port.
 RST_N now rises before the first CLK edge and the sleep starts after exactly eight valid codes, so the deck runs
