@@ -38,6 +38,11 @@ from the times of each run's files:
      - 37.7
      - 31.8
 
+The CI run of 2026-12-21 at 14:15 (commit 4f327a9, which differs from 7a0904e only in documents and the pending
+list, a fresh clone with an empty HOME) ended in SIGNOFF OPEN with every figure equal to the run above. It took
+2,425 s of wall time and 276.5 minutes of CPU time, within the 60-minute budget; its longest runs were
+``cal_ramp`` at ss_hot (34.2 minutes) and ``wake`` at ss_hot (33.0 minutes).
+
 Every other bench took under half a minute a run (``input_switch`` 25 s, ``bias_startup`` 4 to 6 s, both loop
 benches 1 to 2 s, ``logic`` and ``reset`` under 1 s). ``comparator``, ``ladder`` and ``clockgen`` have no row, so
 ``signoff run`` does not start them. The four ``settling`` runs start first and hold four cores, so ``cal_ramp``
