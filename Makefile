@@ -33,3 +33,17 @@ signoff: rtl
 	@status=0; for config in $(SIGNOFF_CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 test: pytest signoff
+
+# CROSSINGS
+# Outside CI: the blocks' short benches at the corners between the sign-off corners.
+CROSSING_BENCHES = ota1_loop ota2_loop cm_loop cmfb input_switch bias_startup comparator ladder clockgen
+CROSSING_CORNERS = ss_cold_low,ff_hot_low_supply,ff_hot_high,tt_cold,tt_hot
+
+.PHONY: crossings
+
+crossings: rtl
+	mkdir -p build
+	echo "started $$(date -u '+%Y-%m-%d %H:%M UTC')" > build/crossings.log
+	signoff sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) -j 4 \
+	  --out build/crossings >> build/crossings.log 2>&1
+	python3 crossings/report.py build/crossings build/crossings.log > doc/crossings.rst

@@ -2,7 +2,9 @@ ota1 loop gain in the stage-1 feedback network, amplification phase
 
 * SUPPLY, BIAS AND REFERENCES
 VDD vdd 0 {vdd}
-IB ibias 0 20u
+XBIAS vdd 0 pd ibias ib2 ib3 ib4 vcmi bias
+VIB3 vdd ib3 0
+VIB4 vdd ib4 0
 VVCM vcm_src 0 0.9
 RVCM vcm_src vcm 5
 CVCM vcm 0 100n
@@ -48,27 +50,23 @@ CSUMP yp 0 10f $ summing-node wire
 CSUMN yn 0 10f
 
 * LOAD
-* Per side: next array 8 x 12.5 fF, six comparator inputs (48 fF) and 40 fF of wire, 188 fF.
-* The feedback network adds about 82 fF, about 270 fF in all.
-XCLP1 outp bot sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
-XCLP2 outp bot sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
-XCLP3 outp bot sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
-XCLP4 outp bot sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
-XCLP5 outp bot sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
-XCLP6 outp bot sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
-XCLP7 outp bot sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
-XCLP8 outp bot sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
-XCLN1 outn bot sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
-XCLN2 outn bot sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
-XCLN3 outn bot sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
-XCLN4 outn bot sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
-XCLN5 outn bot sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
-XCLN6 outn bot sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
-XCLN7 outn bot sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
-XCLN8 outn bot sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
-CCOMPP outp 0 48f
-CCOMPN outn 0 48f
-CWIREP outp 0 40f
+* The next stage samples while this one amplifies: its array through the input switches, its six
+* comparators with their input filters, and its amplifier in reset, all biased from the same cell.
+.include ../spice/stage2.spice
+XNEXT vdd 0 outp outn refp refn vcm vcmi nop non ib2 pa pab pa ps psb ps pa pab pdh pd str
++ t3 t5 t7 t9 t11 t13 d0 d1 d2 d3 d4 d5 stage2
+VSTR str 0 0
+VREFP refp 0 1.4
+VREFN refn 0 0.4
+VT3 t3 0 0.5875
+VT5 t5 0 0.7125
+VT7 t7 0 0.8375
+VT9 t9 0 0.9625
+VT11 t11 0 1.0875
+VT13 t13 0 1.2125
+CNOP nop 0 100f $ stage after next, lumped
+CNON non 0 100f
+CWIREP outp 0 40f $ wire to the next stage
 CWIREN outn 0 40f
 
 * LOOP BREAK

@@ -119,3 +119,33 @@ each finding, its fix, and the test or run that covers it. "Pending" names the r
        which also runs 76.5 cycles instead of 81; absolute tolerances of 100 pA and 10 uV in both whole-converter
        decks, for ss_hot.
      - ``doc/cpu_time.rst`` and the CI run that it names.
+   * - C2
+     - The loop benches lumped the next stage's six comparators as 48 fF and biased the amplifier from an ideal
+       20 uA. With the real comparators (10 kOhm into 50 fF each) and the bias cell, ota1's crossover at ss_hot
+       fell from 44.2 to about 40 MHz, and ota2's margin fell by 5 to 7 degrees.
+     - risks settling
+     - Both loop benches now load the amplifier with a stage 2 in its sampling phase (array through the input
+       switches, six comparators with their input filters, amplifier in reset) and bias it from the bias cell.
+       ota1: 75.2 to 78.8 degrees, crossover 40.0 MHz at ss_hot; ota2: 69.8 to 73.0 degrees.
+     - ``ota1_loop`` and ``ota2_loop`` at every corner (rows phase_margin and phase_margin_back); settling at ss_hot
+       covers the crossover.
+   * - C3
+     - The input_switch row ran only at ss_cold, but ss_hot is worse (135 against 101 Ohm).
+     - risks SFDR
+     - The row is judged at every corner, with the input driven through 200 Ohm and the array switched by the
+       clock generator's phases.
+     - Row ``input_switch`` at every corner: 92.3, 100.7, 135.4 and 87.6 Ohm at tt, ss_cold, ss_hot and ff_hot.
+   * - C5
+     - The common-mode loops' stability was not shown; the loop benches open them with 1e12 H.
+     - risks every row
+     - ``cm_loop`` breaks each amplifier's first-stage loop at the sink gates and its output loop at the load gates
+       in a copy of the signed-off netlist, inside the differential loop bench's circuit, and injects voltage and
+       current after Middlebrook. The summing nodes are held at AC there (see the bench). The recovery from a
+       300 mV upset in the switched circuit is the locked row cmfb.
+     - Rows ``cm_loop_first``, ``cm_loop_out``, ``cm_loop_back_first`` and ``cm_loop_back_out`` (55 degrees) at
+       every corner, and row ``cmfb``.
+   * - C6
+     - VREFP, VREFN, VCM, INP and INN had no estimated wire loads in the core.
+     - risks settling
+     - 100 fF on each reference, 60 fF on VCM and 40 fF on each input, in ``spice/core.spice``.
+     - ``cal_ramp`` and ``wake`` at every corner.

@@ -61,4 +61,9 @@ CWIB2 IB2 VSS 10f
 CWIB3 IB3 VSS 10f
 CWIB4 IB4 VSS 10f
 CWVCMI VCMI VSS 30f $ wire, to every stage
+CWVREFP VREFP VSS 100f $ wire, pin to four stages and the ladder
+CWVREFN VREFN VSS 100f
+CWVCM VCM VSS 60f $ wire, pin to four amplifiers and stage 1
+CWINP INP VSS 40f $ wire, pin to stage 1's array and comparators
+CWINN INN VSS 40f
 .ends core
