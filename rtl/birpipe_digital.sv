@@ -28,6 +28,11 @@ module birpipe_digital #(
 
   localparam int FORCED = 24;            // forced conversions, two passes of six steps
   localparam int STORE_SLOT = 27;        // slot whose edge stores the weights
+  localparam int SETTLE_BITS = (SETTLE > 1) ? $clog2(SETTLE) : 1;
+
+  if (SETTLE < 1) begin : g_bad_settle
+    $error("SETTLE must be 1 or more");
+  end
 
   function automatic logic [2:0] ones6(input logic [5:0] therm);
     logic [2:0] count;
@@ -103,16 +108,24 @@ module birpipe_digital #(
   logic signed [14:0] total;
   logic signed [12:0] level;
   logic signed [13:0] biased;
+  logic               top_end, bottom_end;
   logic        [9:0]  code_next;
 
   assign back_raw  = {2'b00, count2_1, 5'b00000} + {4'b0000, count3_1, 3'b000}
                    + {6'b000000, count4_0, 1'b0} + {8'b00000000, count_f};
   assign back_end  = $signed(back_raw) - 10'sd126;
   assign total     = {{2{weight_sel[12]}}, weight_sel}
-                   + {{3{back_end[9]}}, back_end, 2'b00} - 15'sd4;
+                   + {{3{back_end[9]}}, back_end, 2'b00} - 15'sd8;
   assign level     = total[14:2];
   assign biased    = {level[12], level} + 14'sd512;
-  assign code_next = biased[13] ? 10'd0 : (biased > 14'sd1023) ? 10'd1023 : biased[9:0];
+
+  // With a stage-1 gain below nominal, 3 S + 639 falls short of 1023, so an input beyond full
+  // scale would read a few codes low. The back end saturated with D1 at the same end is taken
+  // as over-range whatever the weights. That bin begins at most one LSB inside full scale.
+  assign top_end    = (count1_2 == 3'd6) && (back_raw == 10'd255);
+  assign bottom_end = (count1_2 == 3'd0) && (back_raw == 10'd0);
+  assign code_next  = top_end ? 10'd1023 : bottom_end ? 10'd0 : biased[13] ? 10'd0
+                    : (biased > 14'sd1023) ? 10'd1023 : biased[9:0];
 
   // SEQUENCER DECODE
   // Slot s of a calibration sets up one conversion. Slots 0 to 23 are forced: pass s / 12,
@@ -150,7 +163,7 @@ module birpipe_digital #(
   logic        pending;
   logic        running;
   logic [4:0]  slot;
-  logic [3:0]  settle;                   // consecutive rising edges with PD low, saturating
+  logic [SETTLE_BITS-1:0] settle;        // consecutive rising edges with PD low, saturating
   logic        awake;
   logic        req_edge;
   logic        write;
@@ -174,7 +187,7 @@ module birpipe_digital #(
   logic signed [13:0] step_2, step_3;
   logic signed [13:0] back_ext;
 
-  assign awake      = !pd && settle >= 4'(SETTLE - 1);
+  assign awake      = !pd && settle == SETTLE_BITS'(SETTLE - 1);
   assign req_edge   = cal_req && !req_prev && !pd;
   assign write      = w_we && (w_addr != 3'd7);
   assign pipe_clear = !forced_pipe[0] && !forced_pipe[1] && !forced_pipe[2];
@@ -201,7 +214,7 @@ module birpipe_digital #(
       pending     <= 1'b1;
       running     <= 1'b0;
       slot        <= 5'd0;
-      settle      <= 4'd0;
+      settle      <= '0;
       cal_done    <= 1'b0;
       forced_pipe <= 4'd0;
       minus_pipe  <= 4'd0;
@@ -212,7 +225,7 @@ module birpipe_digital #(
       sum         <= 14'sd0;
     end else begin
       req_prev <= cal_req;
-      settle   <= pd ? 4'd0 : (settle >= 4'(SETTLE - 1)) ? settle : settle + 4'd1;
+      settle   <= pd ? '0 : awake ? settle : settle + 1'b1;
 
       if (write) begin
         pending  <= 1'b0;

@@ -1,12 +1,15 @@
 // Self-checking testbench of birpipe_digital against a behavioural converter and sequencer model.
 `timescale 1ns / 1ps
 
-module tb_birpipe_digital;
+module tb_birpipe_digital #(
+  parameter int SETTLE = 14
+);
 
   localparam real PERIOD = 100.0;
   localparam int  DEPTH  = 4096;         // conversion records, circular
   localparam real VREF   = 512.0;        // stage full scale in output LSB
   localparam int  STORE  = 27;           // last slot of a calibration
+  localparam int  LATENCY = 3;           // sample to code, in cycles
 
   // DEVICE UNDER TEST
   logic        clk = 1'b0;
@@ -27,7 +30,7 @@ module tb_birpipe_digital;
   logic [7:0]  cal_vcm;
   logic        cal_shift;
 
-  birpipe_digital dut (.*);
+  birpipe_digital #(.SETTLE(SETTLE)) dut (.*);
 
   always #(PERIOD / 2) clk = ~clk;
 
@@ -193,9 +196,6 @@ module tb_birpipe_digital;
         exp_sum += back_a - back_b;
       end
     step_quarter = int'($floor(4.0 * exp_sum / 12.0 + 0.5));
-`ifdef BREAK_CHECK
-    step_quarter = step_quarter + 1;
-`endif
     for (int k = 0; k < 7; k++) exp_w[k] = 13'(step_quarter * (k - 3));
     $display("gain %.3f: step sum %0d, S %.3f LSB, W6 %0d quarter LSB",
              gain, exp_sum, exp_sum / 12.0, exp_w[6]);
@@ -277,8 +277,8 @@ module tb_birpipe_digital;
     n        = conv + 1;
     e_capture[at(conv)] = 1'b1;
     write    = w_we && (w_addr != 3'd7);
-    r_low    = pd ? 0 : (r_low < 14 ? r_low + 1 : 14);
-    awake    = (r_low >= 14);
+    r_low    = pd ? 0 : (r_low < SETTLE ? r_low + 1 : SETTLE);
+    awake    = (r_low >= SETTLE);
     req_edge = cal_req && !r_req_prev && !pd;
     r_req_prev = cal_req;
     clear    = !e_forced[at(n - 1)] && !e_forced[at(n - 2)] && !e_forced[at(n - 3)];
@@ -328,11 +328,19 @@ module tb_birpipe_digital;
     end else ref_step();
 
   // OUTPUT CHECKS
-  function automatic int expected_code(input int m);
+  function automatic int natural_code(input int m);
     int  index, value;
     index = ones(rec_t1[at(m)]);
-    value = int'($floor(r_w[index] / 4.0 + back_end(m) - 1)) + 512;
+    value = int'($floor(r_w[index] / 4.0 + back_end(m) - 2)) + 512;
     return value < 0 ? 0 : value > 1023 ? 1023 : value;
+  endfunction
+
+  // The back end at its end with D1 at the same end reads as over-range.
+  function automatic int expected_code(input int m);
+    int index = ones(rec_t1[at(m)]);
+    if (index == 6 && back_end(m) == 129) return 1023;
+    if (index == 0 && back_end(m) == -126) return 0;
+    return natural_code(m);
   endfunction
 
   // Outputs are gathered in a variable first, since Icarus misreads $isunknown of a concatenation.
@@ -361,7 +369,10 @@ module tb_birpipe_digital;
   int clamped_low = 0;
   int clamped_high = 0;
   real line_error = 0.0;
+  real line_span = 500.0;                // inputs within this many LSB of mid-scale are on the line
   bit  track_line = 1'b0;
+  bit  exact_codes = 1'b0;               // ideal converter: CODE = floor(v) + 512
+  int  over_codes = 0, under_codes = 0, inner_clamps = 0;
 
   always @(negedge clk) begin
     int  m, expect_code;
@@ -382,10 +393,31 @@ module tb_birpipe_digital;
         if (code == 0) clamped_low++;
         if (code == 1023) clamped_high++;
         // Calibrated transfer, offset by the back-end offset and half a code from the floor
-        if (track_line && !random_codes && rec_vin[at(m)] > -500.0 && rec_vin[at(m)] < 500.0) begin
-          error = code - (exp_sum / 1536.0 * rec_vin[at(m)] + 512.5 + backend_offset / 4.0);
+        if (track_line && !random_codes && rec_vin[at(m)] > -line_span &&
+            rec_vin[at(m)] < line_span) begin
+          error = exp_sum / 1536.0 * rec_vin[at(m)] + 511.5 + backend_offset / 4.0;
+          error = code - (error < 0.0 ? 0.0 : error > 1023.0 ? 1023.0 : error);
           if (error < 0.0) error = -error;
           if (error > line_error) line_error = error;
+        end
+        if (exact_codes)
+          check(code == int'($floor(rec_vin[at(m)])) + 512,
+                $sformatf("ideal converter: code %0d for %.3f LSB", code, rec_vin[at(m)]));
+        if (!random_codes && rec_vin[at(m)] >= 530.0) begin
+          over_codes++;
+          check(code == 1023, $sformatf("code %0d for %.1f LSB, beyond full scale", code,
+                                        rec_vin[at(m)]));
+        end
+        if (!random_codes && rec_vin[at(m)] <= -530.0) begin
+          under_codes++;
+          check(code == 0, $sformatf("code %0d for %.1f LSB, beyond full scale", code,
+                                     rec_vin[at(m)]));
+        end
+        if (!random_codes && expect_code != natural_code(m) && rec_vin[at(m)] > -511.0 &&
+            rec_vin[at(m)] < 511.0) begin
+          inner_clamps++;
+          check(0, $sformatf("end clamp at %.2f LSB, more than one LSB inside full scale",
+                             rec_vin[at(m)]));
         end
       end
     end
@@ -427,6 +459,73 @@ module tb_birpipe_digital;
     end
     valid_seen = code_valid;
   end
+
+  // PLAN TIMING
+  // Checked from the specified timing alone, apart from the reference sequencer.
+  int  low_run = 0;                      // rising edges in a row with PD low
+  bit  done_lost = 1'b1, forced_in_run = 1'b0, reset_seen = 1'b1;
+  bit  write_now;
+  logic [2:0]  write_address;
+  logic [12:0] write_value;
+  logic signed [12:0] seen_w [0:6];
+  int  weight_changes = 0, wake_checks = 0;
+
+  always @(posedge clk) begin
+    write_now     = w_we && (w_addr != 3'd7);
+    write_address = w_addr;
+    write_value   = w_wdata;
+    if (pd) begin
+      low_run       = 0;
+      done_lost     = !cal_done;
+      forced_in_run = 1'b0;
+    end else low_run++;
+    #1;
+    if (!cal_done) done_lost = 1'b1;
+    if (cal_en) forced_in_run = 1'b1;
+    check_weight_changes();
+  end
+
+  // First valid code exactly the settle count plus latency after PD falls, if CAL_DONE stays set and nothing is forced
+  always @(negedge clk) begin
+    #6;
+    if (code_valid)
+      check(low_run >= SETTLE + LATENCY,
+            $sformatf("valid code %0d edges after PD fell, settle count %0d", low_run, SETTLE));
+    if (low_run == SETTLE + LATENCY && !done_lost && !forced_in_run && rst_n) begin
+      wake_checks++;
+      check(code_valid, $sformatf("no valid code %0d edges after PD fell", low_run));
+    end
+  end
+
+  always @(negedge cal_done) check(rst_n !== 1'b1, "CAL_DONE fell without RST_N");
+
+  always @(negedge rst_n) reset_seen = 1'b1;
+
+  // Weights change only on RST_N, on a port write to that address, or together on the store edge
+  task automatic check_weight_changes();
+    bit changed = 1'b0, stored;
+    for (int k = 0; k < 7; k++) if (dut.weight[k] !== seen_w[k]) changed = 1'b1;
+    if (changed && !reset_seen) begin
+      weight_changes++;
+      stored = (edge_count == start_edge + 28) && forced_count == 24 && dut.weight[3] == 13'sd0;
+      for (int k = 0; k < 7; k++)
+        if (dut.weight[k] != 13'((k - 3) * dut.weight[4])) stored = 1'b0;
+      for (int k = 0; k < 7; k++)
+        if (dut.weight[k] !== seen_w[k] && !(write_now && k == write_address) && !stored)
+          check(1'b0, $sformatf("W%0d changed from %0d to %0d without a write or a store", k,
+                                seen_w[k], $signed(dut.weight[k])));
+      if (write_now)
+        check(dut.weight[write_address] == write_value,
+              $sformatf("W%0d is %0d after a write of %0d", write_address,
+                        $signed(dut.weight[write_address]), $signed(write_value)));
+    end
+    if (reset_seen)
+      for (int k = 0; k < 7; k++)
+        check(dut.weight[k] == ideal_weight(k) || write_now,
+              $sformatf("W%0d %0d after RST_N", k, $signed(dut.weight[k])));
+    reset_seen = !rst_n;
+    for (int k = 0; k < 7; k++) seen_w[k] = dut.weight[k];
+  endtask
 
   // HOST ACTIONS
   // The host changes its inputs 20 ns after a rising edge, so the change is sampled on the next.
@@ -494,9 +593,50 @@ module tb_birpipe_digital;
     rst_n = 1'b1;
   endtask
 
+  // Calibrate at the given stage-1 gain, then check the transfer up to full scale and the codes beyond it.
+  task automatic check_ends(input real value);
+    gain = value;
+    expect_calibration();
+    request();
+    wait_start(10, "ends");
+    tick(32);
+    check_weights("ends");
+    // The over-range bin can begin inside the last LSB, where an ideal converter gives 1023 too
+    line_error = 0.0;
+    line_span = 511.0;
+    track_line = 1'b1;
+    vin_low = 480.0;
+    vin_high = 512.0;
+    tick(60);
+    vin_low = -512.0;
+    vin_high = -480.0;
+    tick(60);
+    track_line = 1'b0;
+    line_span = 500.0;
+    check(line_error < 2.5, $sformatf("gain %.3f: transfer %.2f LSB off its line near full scale",
+                                      value, line_error));
+    over_codes = 0;
+    under_codes = 0;
+    vin_low = 530.0;
+    vin_high = 600.0;
+    tick(20);
+    vin_low = -600.0;
+    vin_high = -530.0;
+    tick(20);
+    check(over_codes >= 15 && under_codes >= 15,
+          $sformatf("gain %.3f: %0d codes beyond +full scale and %0d beyond -full scale", value,
+                    over_codes, under_codes));
+    $display("gain %.3f: S %.2f LSB, end codes without the clamp %0d and %0d, line %.2f LSB",
+             value, exp_w[4] / 4.0, int'($floor(3.0 * exp_w[4] / 4.0)) + 639,
+             int'($floor(-3.0 * exp_w[4] / 4.0)) + 384, line_error);
+    vin_low = -500.0;
+    vin_high = 500.0;
+  endtask
+
   // SCENARIOS
   int release_edge, request_edge, low_edge, expect_edge;
   logic signed [12:0] saved_w [0:6];
+  real saved_cap [1:8];
 
   initial begin
     for (int u = 1; u <= 8; u++) unit_cap[u] = 1.0;
@@ -527,10 +667,10 @@ module tb_birpipe_digital;
     tick(1);
     rst_n = 1'b1;
     release_edge = edge_count;
-    wait_start(40, "power-on");
-    check(start_edge == release_edge + 16,
-          $sformatf("power-on calibration started %0d edges after RST_N, expected 16",
-                    start_edge - release_edge));
+    wait_start(SETTLE + 26, "power-on");
+    check(start_edge == release_edge + SETTLE + 2,
+          $sformatf("power-on calibration started %0d edges after RST_N, expected %0d",
+                    start_edge - release_edge, SETTLE + 2));
     tick(40);
     cal_conversions = done_edge - start_edge;
     check(cal_done && cal_conversions == 28,
@@ -579,6 +719,37 @@ module tb_birpipe_digital;
     check(clamped_low >= 20 && clamped_high >= 20,
           $sformatf("%0d codes clamped to 0 and %0d to 1023", clamped_low, clamped_high));
 
+    // Ends at several calibrated steps, from 4.5% low to 3% high stage-1 gain
+    check_ends(0.955);
+    check_ends(0.98);
+    check_ends(0.993);
+    check_ends(0.996);
+    check_ends(1.0);
+    check_ends(1.03);
+
+    // Ideal converter with ideal weights: codes centred, 0 to 1023 over full scale
+    for (int u = 1; u <= 8; u++) saved_cap[u] = unit_cap[u];
+    for (int u = 1; u <= 8; u++) unit_cap[u] = 1.0;
+    gain = 1.0;
+    backend_offset = 0.0;
+    vin_low = -512.0;
+    vin_high = 512.0;
+    write_ideal();
+    tick(4);
+    exact_codes = 1'b1;
+    tick(300);
+    exact_codes = 1'b0;
+    for (int u = 1; u <= 8; u++) unit_cap[u] = saved_cap[u];
+    backend_offset = 3.3;
+    vin_low = -500.0;
+    vin_high = 500.0;
+    gain = 1.02;
+    expect_calibration();
+    request();
+    wait_start(10, "after the ideal converter");
+    tick(32);
+    check_weights("after the ideal converter");
+
     // PD during a calibration with valid weights: abort, keep weights, drop the request
     gain = 0.97;
     request();
@@ -590,13 +761,14 @@ module tb_birpipe_digital;
     tick(20);
     pd = 1'b0;
     low_edge = edge_count + 1;
-    expect_quiet(40, "after PD abort");
+    expect_quiet(SETTLE + 26, "after PD abort");
     check(cal_done, "CAL_DONE fell on a PD abort");
     gain = 1.02;
     expect_calibration();
     check_weights("PD abort keeps weights");
-    check(valid_edge == low_edge + 16,
-          $sformatf("first valid code %0d edges after PD low, expected 16", valid_edge - low_edge));
+    check(valid_edge == low_edge + SETTLE + LATENCY - 1,
+          $sformatf("first valid code %0d edges after PD low, expected %0d", valid_edge - low_edge,
+                    SETTLE + LATENCY - 1));
 
     // Request while PD is high is ignored, even if held across its fall
     pd = 1'b1;
@@ -604,12 +776,12 @@ module tb_birpipe_digital;
     request();
     tick(3);
     pd = 1'b0;
-    expect_quiet(30, "request in PD");
+    expect_quiet(SETTLE + 16, "request in PD");
     pd = 1'b1;
     cal_req = 1'b1;
     tick(4);
     pd = 1'b0;
-    expect_quiet(30, "request held across PD");
+    expect_quiet(SETTLE + 16, "request held across PD");
     cal_req = 1'b0;
     tick(2);
 
@@ -622,9 +794,9 @@ module tb_birpipe_digital;
     low_edge = edge_count + 1;
     tick(3);
     request();
-    wait_start(20, "settle window");
-    check(start_edge == low_edge + 13,
-          $sformatf("calibration started %0d edges after PD low, expected 13",
+    wait_start(SETTLE + 6, "settle window");
+    check(start_edge == low_edge + SETTLE - 1,
+          $sformatf("calibration started %0d edges after PD low, expected SETTLE - 1",
                     start_edge - low_edge));
     tick(40);
     check_weights("settle window");
@@ -639,7 +811,7 @@ module tb_birpipe_digital;
     pd = 1'b1;
     tick(3);
     pd = 1'b0;
-    expect_quiet(40, "pending request cleared by PD");
+    expect_quiet(SETTLE + 26, "pending request cleared by PD");
 
     // Weight write during a calibration aborts it
     for (int k = 0; k < 7; k++) saved_w[k] = exp_w[k];
@@ -683,8 +855,8 @@ module tb_birpipe_digital;
     tick(6);
     hold_reset(3);
     release_edge = edge_count;
-    wait_start(40, "after reset");
-    check(start_edge == release_edge + 16,
+    wait_start(SETTLE + 26, "after reset");
+    check(start_edge == release_edge + SETTLE + 2,
           $sformatf("calibration started %0d edges after RST_N", start_edge - release_edge));
     tick(40);
     check_weights("reset during calibration");
@@ -693,15 +865,15 @@ module tb_birpipe_digital;
     gain = 1.02;
     expect_calibration();
     hold_reset(2);
-    wait_start(40, "power-on before PD");
+    wait_start(SETTLE + 26, "power-on before PD");
     tick(5);
     pd = 1'b1;
     tick(10);
     check(!cal_done, "CAL_DONE rose after an aborted power-on calibration");
     pd = 1'b0;
     low_edge = edge_count + 1;
-    wait_start(20, "power-on after PD");
-    check(start_edge == low_edge + 13,
+    wait_start(SETTLE + 6, "power-on after PD");
+    check(start_edge == low_edge + SETTLE - 1,
           $sformatf("power-on calibration restarted %0d edges after PD low", start_edge - low_edge));
     tick(40);
     check(cal_done, "CAL_DONE did not rise");
@@ -717,8 +889,8 @@ module tb_birpipe_digital;
     expect_quiet(20, "reset in PD");
     pd = 1'b0;
     low_edge = edge_count + 1;
-    wait_start(20, "reset in PD, after PD");
-    check(start_edge == low_edge + 13,
+    wait_start(SETTLE + 6, "reset in PD, after PD");
+    check(start_edge == low_edge + SETTLE - 1,
           $sformatf("calibration started %0d edges after PD low", start_edge - low_edge));
     tick(40);
     check_weights("reset in PD");
@@ -727,7 +899,7 @@ module tb_birpipe_digital;
     hold_reset(2);
     write_weight(7, 1234);
     check(!cal_done, "a write to address 7 set CAL_DONE");
-    wait_start(40, "address 7");
+    wait_start(SETTLE + 26, "address 7");
     tick(40);
     check_weights("address 7");
 
@@ -736,7 +908,7 @@ module tb_birpipe_digital;
     tick(3);
     write_ideal();
     for (int k = 0; k < 7; k++) exp_w[k] = ideal_weight(k);
-    expect_quiet(40, "preload");
+    expect_quiet(SETTLE + 26, "preload");
     check(cal_done, "CAL_DONE did not rise on a write");
     check_weights("preload");
 
@@ -748,9 +920,10 @@ module tb_birpipe_digital;
     tick(4);
     pd = 1'b0;
     low_edge = edge_count + 1;
-    expect_quiet(40, "preload in PD");
-    check(valid_edge == low_edge + 16,
-          $sformatf("first valid code %0d edges after PD low, expected 16", valid_edge - low_edge));
+    expect_quiet(SETTLE + 26, "preload in PD");
+    check(valid_edge == low_edge + SETTLE + LATENCY - 1,
+          $sformatf("first valid code %0d edges after PD low, expected %0d", valid_edge - low_edge,
+                    SETTLE + LATENCY - 1));
     check_weights("preload in PD");
 
     // Correction of random thermometers under random and extreme weights
@@ -775,6 +948,11 @@ module tb_birpipe_digital;
     check(clamped_low >= 5 && clamped_high >= 5,
           $sformatf("%0d random codes clamped to 0 and %0d to 1023", clamped_low, clamped_high));
 
+    check(inner_clamps == 0, $sformatf("%0d codes clamped inside full scale", inner_clamps));
+    check(wake_checks >= 3 && weight_changes >= 20,
+          $sformatf("only %0d wakes and %0d weight changes checked", wake_checks, weight_changes));
+    $display("%0d wakes and %0d weight changes checked against the specified timing", wake_checks,
+             weight_changes);
     $display("failures = %0d", failed);
     $display("cal_conversions = %0d", cal_conversions);
     $display("unknown_outputs = %0d", unknown_outputs);

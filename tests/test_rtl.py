@@ -3,25 +3,27 @@ import shutil
 import subprocess
 from pathlib import Path
 
+import pytest
+
 
 ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl"
 
 
-def build(tmp_path, top, sources, defines=()):
+def build(tmp_path, top, sources, parameters=(), folder=RTL):
     output = tmp_path / f"{top}.vvp"
     command = ["iverilog", "-g2012", "-Wall", "-s", top, "-o", str(output)]
-    command += [f"-D{name}" for name in defines]
-    command += [str(RTL / name) for name in sources]
+    command += [f"-P{top}.{name}={value}" for name, value in parameters]
+    command += [str(folder / name) for name in sources]
     done = subprocess.run(command, capture_output=True, text=True)
     assert done.returncode == 0, done.stderr
     assert "warning" not in done.stderr.lower(), done.stderr
     return output
 
 
-def run_bench(tmp_path, defines=()):
+def run_bench(tmp_path, parameters=(), folder=RTL):
     program = build(tmp_path, "tb_birpipe_digital",
-                    ["tb_birpipe_digital.sv", "birpipe_digital.sv"], defines)
+                    ["tb_birpipe_digital.sv", "birpipe_digital.sv"], parameters, folder)
     done = subprocess.run(["vvp", "-n", str(program)], capture_output=True, text=True,
                           timeout=300)
     assert done.returncode == 0, done.stderr
@@ -37,18 +39,41 @@ def run_bench(tmp_path, defines=()):
 def test_bench_passes(tmp_path):
     figures, passed, failed, lines, text = run_bench(tmp_path)
     assert failed == 0 and figures["failures"] == 0, text[-4000:]
-    assert passed > 20000
+    assert passed > 30000
     assert figures["unknown_outputs"] == 0
     assert figures["cal_conversions"] == 28
     assert "PASS" in lines
 
 
-def test_bench_sees_a_wrong_expectation(tmp_path):
-    # BREAK_CHECK moves the expected step by one quarter LSB, which every calibration check must catch.
-    figures, passed, failed, lines, text = run_bench(tmp_path, ["BREAK_CHECK"])
+def test_bench_catches_the_planted_rounding_slip(tmp_path):
+    # The same patch that signoff plants as fault_logic
+    copy = tmp_path / "project"
+    shutil.copytree(RTL, copy / "rtl")
+    patch = ROOT / "tests" / "faults" / "logic_step_rounding.patch"
+    done = subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=copy, capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    figures, passed, failed, lines, text = run_bench(tmp_path, folder=copy / "rtl")
     assert failed > 0 and figures["failures"] == failed
     assert "FAIL" in lines and "PASS" not in lines
     assert re.search(r"W\d+ -?\d+, expected -?\d+", text)
+
+
+# SETTLE COUNT
+@pytest.mark.parametrize("settle", [17, 20])
+def test_settle_counts_above_sixteen(tmp_path, settle):
+    # A 4-bit counter wrapped at 16, so 17 gave valid codes after 4 edges
+    figures, passed, failed, lines, text = run_bench(tmp_path, [("SETTLE", settle)])
+    assert failed == 0 and figures["failures"] == 0, text[-4000:]
+    assert "PASS" in lines
+
+
+def test_a_settle_count_of_zero_stops_elaboration(tmp_path):
+    top = tmp_path / "top.sv"
+    top.write_text("module top;\n  birpipe_digital #(.SETTLE(0)) digital ();\nendmodule\n")
+    done = subprocess.run(["iverilog", "-g2012", "-s", "top", "-o", str(tmp_path / "top.vvp"), str(top),
+                           str(RTL / "birpipe_digital.sv")], capture_output=True, text=True)
+    assert done.returncode != 0
+    assert "SETTLE must be 1 or more" in done.stdout + done.stderr
 
 
 # COSIMULATION WRAPPER
@@ -71,7 +96,7 @@ BINV Y VSS V = v(VDD, VSS) * (1 - u(v(A, VSS) - 0.9))
 
 
 def test_cosim_bit_order_through_bridges(tmp_path):
-    # Static thermometers D1 = -1, D2 = +2, D3 = 0, D4 = -2, F = 2 give code 445 with reset weights.
+    # Static thermometers D1 = -1, D2 = +2, D3 = 0, D4 = -2, F = 2 give code 444 with reset weights.
     # Behavioural inverters stand in for the output cells so that no PDK is needed.
     build_dir = tmp_path / "build" / "rtl"
     build_dir.mkdir(parents=True)
@@ -132,7 +157,7 @@ def test_cosim_bit_order_through_bridges(tmp_path):
               re.findall(r"^(\w+)\s+=\s+(\S+)", done.stdout, re.MULTILINE)}
     assert all(f"bit{i}" in values for i in range(10)), done.stdout[-3000:] + done.stderr[-2000:]
     code = sum(1 << i for i in range(10) if values[f"bit{i}"] > 0.9)
-    assert code == 445
+    assert code == 444
     assert values["valid"] > 1.7 and values["done"] > 1.7
     assert values["rdata9"] < 0.1                  # W3 = 0 was written, address 3 reads it back
     assert values["cal_en"] < 0.1                  # the write cancelled the power-on calibration
