@@ -52,14 +52,28 @@ The input is sampled on the falling CLK edge that ends P1 (CLK high). Stage 1 an
 amplify in P2, stages 2 and 4 the reverse, and the flash decides after P1. The digital block aligns the decisions
 and computes
 
-    CODE = clamp(floor(W[D1] + 32 D2 + 8 D3 + 2 D4 + F - 1) + 512, 0, 1023)
+    CODE = clamp(floor(W[D1] + 32 D2 + 8 D3 + 2 D4 + F - 2) + 512, 0, 1023)
 
-where D1 to D4 run from -3 to +3 and F from 0 to 3. An over-range input gives 0 or 1023.
+where D1 to D4 run from -3 to +3 and F from 0 to 3. An ideal converter then gives floor(v) + 512 for an input of
+v LSB, so the codes are centred on the input range. When D2 to D4 are all +3 and F is 3 with D1 at +3, the
+back end is at its end and the code is 1023 whatever the weights, and all at their lowest with D1 at -3 give 0.
+An input beyond full scale therefore reads 1023 or 0 even when the calibrated step S is below 128 LSB (a stage-1
+gain below nominal), where the formula alone tops out at floor(3 S) + 639. The back end's end bin begins at most
+one LSB inside full scale, where an ideal converter gives the end code too, so the clamp moves no code further
+inside the range.
 
 Calibration forces each stage-1 DAC level in two passes of six steps, the second with the flash thresholds a
 quarter of Vref higher, and stores W_k = (k - 3) S, where S is the mean of the 12 measured steps. It starts once
 PD has been low for 14 cycles after reset or CAL_REQ, takes 28 cycles, and holds CODE_VALID low for 27 codes.
 A write to the weight port cancels a pending calibration and sets CAL_DONE.
+
+The first calibration needs about 45 awake cycles in a row. The calibration starts on the 14th rising edge with
+PD low, the weights are stored 28 edges later, and PD must stay low on every one of these 42 edges, since PD
+aborts a calibration. The first valid code follows on the falling edge after the 44th edge, and after RST_N the
+reset synchronizer adds two edges, 46 in all (4.6 us). A host that sleeps before then restarts the count on the
+next wake, because without valid weights the request stays pending. A CAL_REQ taken in the 14-cycle settle
+window starts the calibration on the 14th edge, so CODE_VALID then stays low for 27 codes more than the settle
+count alone (the 24 forced conversions and the 3 after them).
 
 In power-down the clocks stop inside, the bias cell, every amplifier and the ladder turn off, and the amplifiers'
 common-mode feedback capacitors are held on their references until two cycles after release. CODE_VALID is low
@@ -71,3 +85,10 @@ Performance
 
 The figures, with the run that made each, are in the table of the README. They come from the schematic with
 estimated wire loads; ota1 is not drawn yet.
+
+The active power of the README (row active_power, ``cal_ramp``) holds no share of the digital block, whose
+cosimulation model draws no current. We estimate that share at 0.15 to 0.22 mW at tt and 10 MHz, from
+``rtl/power_estimate.sh`` of 2026-12-21: Yosys maps the logic to 1,145 sky130_fd_sc_hd cells (193 flip-flops,
+10,890 um2 of cells) and OpenSTA reports vectorless power with the tt_025C_1v80 Liberty energies, the thermometer
+inputs toggling at 0.1 to 0.5 per cycle. Flip-flops take 0.09 to 0.11 mW of it. Wiring and a clock tree are not
+included, so the share will grow once the flow places the logic.

@@ -108,9 +108,8 @@ each finding, its fix, and the test or run that covers it. "Pending" names the r
      - With the planned thresholds an ideal converter gives CODE = floor(v) + 513, not + 512: code 0 is never
        reached and 1023 spans two input LSB. Found while checking the correction.
      - offset only
-     - Open. Writing F - 2 would centre the codes; the formula stays as planned until the model, which must stay
-       bit-exact, changes with it.
-     - Icarus bench (the correction as planned).
+     - Fixed with C13: the constant is F - 2, so an ideal converter gives floor(v) + 512.
+     - Icarus bench, ideal converter with ideal weights, every code against floor(v) + 512.
    * - C1
      - The CI run of 2026-12-21 (02:57) took 6,615 s of the 7,200 allowed, and the wake runs at ss_cold and
        ff_hot did not finish within their 110-minute limit.
@@ -119,3 +118,59 @@ each finding, its fix, and the test or run that covers it. "Pending" names the r
        which also runs 76.5 cycles instead of 81; absolute tolerances of 100 pA and 10 uV in both whole-converter
        decks, for ss_hot.
      - ``doc/cpu_time.rst`` and the CI run that it names.
+   * - C7
+     - The logic's output bridges drove 1.8 V at every corner, 90 mV below VDD at ff_hot, so the first output
+       inverter of each calibration line drew 94.5 nA instead of 31.4 nA, and the input threshold was a fixed
+       0.9 V. The logic draws no current in active_power.
+     - figure bias
+     - Bridge levels from the deck's supply parameter (out_high={vdd}, threshold {vdd/2}) in
+       ``rtl/make_digital.py``. The logic's power is estimated at 0.15 to 0.22 mW at tt in the datasheet, from
+       Yosys and OpenSTA with the kit's Liberty (``rtl/power_estimate.sh``).
+     - ``tests/test_rtl.py`` (bridge levels at 1.71, 1.8 and 1.89 V); a one-off ff_hot deck, see
+       ``doc/notes/bridge-supply-levels.md``.
+   * - C8
+     - The logic bench planted its check bug through an ifdef (BREAK_CHECK) in the bench itself, so the product's
+       bench carried a switch and no sign-off fault stood for the logic.
+     - false pass
+     - The switch is gone. ``tests/faults/logic_step_rounding.patch`` drops the rounding term of
+       S4 = floor((sum + 1) / 3), and the [[fault]] fault_logic applies it.
+     - The fault's own run in ``signoff run --only faults`` (2026-12-21, 16:22) failed logic_cases with 1433
+       failures. The check's clean half reruns every spec row at every corner and was ended (SIGTERM) after
+       5 minutes, so the clean row was run alone (``--only =spec --items=logic_cases``, 16:27): 0 failures.
+       ``tests/test_rtl.py`` applies the same patch.
+   * - C9
+     - The bench's reference sequencer repeats the RTL's expressions, so a slip made in both passes.
+     - false pass
+     - Monitors written from the specified timing alone: no valid code sooner than the settle count plus latency
+       after PD falls and a valid code then if CAL_DONE stays set and nothing is forced, CAL_DONE falls only on
+       RST_N, the weights change only on RST_N, a port write to that address, or a store 28 edges after a start.
+     - Icarus bench (5 wakes and 39 weight changes checked), and a request in the settle window delays the first
+       valid code by exactly 27 codes.
+   * - C10
+     - SETTLE above 16 wrapped the 4-bit settle counter silently (17 gave valid codes after 4 edges).
+     - breaks wake
+     - Counter sized from SETTLE with $clog2; a SETTLE below 1 stops elaboration.
+     - ``tests/test_rtl.py``: the whole bench with SETTLE 17 and 20, and SETTLE 0 refused.
+   * - C11
+     - The datasheet did not say how long the first calibration needs the converter awake, nor what a CAL_REQ in
+       the settle window costs.
+     - risks wake
+     - Datasheet: 42 edges with PD low to store the weights, the first valid code after 44 (46 after RST_N), and 27
+       codes more for a request taken in the settle window.
+     - Icarus bench: start 16 edges after RST_N, first valid code 30 edges after the start, and 27 more invalid
+       codes for a request in the settle window.
+   * - C12
+     - ``convert.settle_time`` and ``benches/bias_startup_post.py`` had no tests.
+     - false pass
+     - Tests with known answers and broken records.
+     - ``tests/test_bias_startup.py``: known exponential settling (1%), a late excursion, a record stuck at zero,
+       a swapped sign, working currents of half, twice and minus the design value, missing and garbled files.
+   * - C13
+     - With the back end at its ends the top code is floor(3 S) + 640, so an input beyond full scale gave 1022 at
+       ss_cold and ss_hot, where S is below 127.67 LSB. The bottom end had the same fault, and S4 shifted both.
+     - breaks over-range
+     - Constant F - 2 (S4), and an end clamp: D1 and the back end at the same end give 1023 or 0 whatever the
+       weights. The end bin begins at most one LSB inside full scale, where an ideal converter gives the end code
+       too, so no code further inside moves.
+     - Icarus bench at six values of S (122.25 to 131.75 LSB): ends, the line up to one LSB inside full scale, and
+       no clamp further inside. Rows overrange_code and underrange_code on ``cal_ramp`` at every corner.

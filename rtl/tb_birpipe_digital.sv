@@ -799,6 +799,9 @@ module tb_birpipe_digital #(
           $sformatf("calibration started %0d edges after PD low, expected SETTLE - 1",
                     start_edge - low_edge));
     tick(40);
+    check(valid_edge == low_edge + SETTLE + LATENCY - 1 + 27,
+          $sformatf("first valid code %0d edges after PD low with a request in the settle window",
+                    valid_edge - low_edge));
     check_weights("settle window");
 
     // PD before a pending request starts clears it when weights are valid

@@ -95,9 +95,11 @@ BINV Y VSS V = v(VDD, VSS) * (1 - u(v(A, VSS) - 0.9))
 """
 
 
-def test_cosim_bit_order_through_bridges(tmp_path):
+@pytest.mark.parametrize("supply", [1.71, 1.8, 1.89])
+def test_cosim_bit_order_through_bridges(tmp_path, supply):
     # Static thermometers D1 = -1, D2 = +2, D3 = 0, D4 = -2, F = 2 give code 444 with reset weights.
-    # Behavioural inverters stand in for the output cells so that no PDK is needed.
+    # Behavioural inverters stand in for the output cells so that no PDK is needed. The bridges take
+    # their levels from the deck's vdd, at both ends of the supply range.
     build_dir = tmp_path / "build" / "rtl"
     build_dir.mkdir(parents=True)
     program = build(tmp_path, "birpipe_cosim", ["birpipe_cosim.sv", "birpipe_digital.sv"])
@@ -116,16 +118,16 @@ def test_cosim_bit_order_through_bridges(tmp_path):
     sources = []
     for pin in pins[2:]:
         if pin == "CLK":
-            value = "PULSE(0 1.8 50n 0.2n 0.2n 49.8n 100n)"
+            value = f"PULSE(0 {supply} 50n 0.2n 0.2n 49.8n 100n)"
         elif pin == "RST_N":
-            value = "PWL(0 0 270n 0 270.2n 1.8)"
+            value = f"PWL(0 0 270n 0 270.2n {supply})"
         elif pin == "W_WE":
-            value = "PWL(0 0 520n 0 520.2n 1.8 620n 1.8 620.2n 0)"
+            value = f"PWL(0 0 520n 0 520.2n {supply} 620n {supply} 620.2n 0)"
         elif pin in ("W_ADDR0", "W_ADDR1"):
-            value = "1.8"
+            value = f"{supply}"
         elif pin.startswith(("D1_", "D2_", "D3_", "D4_", "F")):
             prefix = pin.rstrip("0123456789")
-            value = "1.8" if int(pin[len(prefix):]) < levels[prefix] else "0"
+            value = f"{supply}" if int(pin[len(prefix):]) < levels[prefix] else "0"
         elif pin.startswith(("CODE", "CAL", "W_RDATA")):
             continue
         else:
@@ -134,7 +136,8 @@ def test_cosim_bit_order_through_bridges(tmp_path):
     deck = "\n".join([
         "digital block bit order",
         ".include digital.spice",
-        "VDD VDD 0 1.8",
+        f".param vdd={supply}",
+        "VDD VDD 0 {vdd}",
         "VSS VSS 0 0",
         *sources,
         "XDIG " + " ".join(pins) + " digital",
@@ -156,8 +159,10 @@ def test_cosim_bit_order_through_bridges(tmp_path):
     values = {name: float(value) for name, value in
               re.findall(r"^(\w+)\s+=\s+(\S+)", done.stdout, re.MULTILINE)}
     assert all(f"bit{i}" in values for i in range(10)), done.stdout[-3000:] + done.stderr[-2000:]
-    code = sum(1 << i for i in range(10) if values[f"bit{i}"] > 0.9)
+    assert all(min(values[f"bit{i}"], abs(values[f"bit{i}"] - supply)) < 1e-3 for i in range(10))
+    code = sum(1 << i for i in range(10) if values[f"bit{i}"] > supply / 2)
     assert code == 444
-    assert values["valid"] > 1.7 and values["done"] > 1.7
+    assert values["valid"] == pytest.approx(supply, abs=1e-3)
+    assert values["done"] == pytest.approx(supply, abs=1e-3)
     assert values["rdata9"] < 0.1                  # W3 = 0 was written, address 3 reads it back
     assert values["cal_en"] < 0.1                  # the write cancelled the power-on calibration

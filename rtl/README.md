@@ -38,9 +38,11 @@ CAL_EN, CAL_THERM and CAL_VCM for conversion n change on the rising edge at t_n 
 
 With D1 to D4 the popcount of each thermometer minus 3, F the popcount of f, and W the weights in quarter LSB (13-bit two's complement):
 
-CODE = clamp(((W[D1 + 3] + 4 (32 D2 + 8 D3 + 2 D4 + F - 1)) >>> 2) + 512, 0, 1023)
+CODE = clamp(((W[D1 + 3] + 4 (32 D2 + 8 D3 + 2 D4 + F - 2)) >>> 2) + 512, 0, 1023)
 
-The arithmetic shift is the floor. Out-of-range sums clamp to 0 or 1023 and never wrap. RST_N loads W_k = 512 (k - 3).
+The arithmetic shift is the floor. The constant 2 centres the codes, so that an ideal converter gives floor(v) + 512 for an input of v LSB. Out-of-range sums clamp to 0 or 1023 and never wrap. RST_N loads W_k = 512 (k - 3).
+
+The end clamp overrides the formula. D1 = +3 with the back end at its top (D2 = D3 = D4 = +3, F = 3) gives 1023, and D1 = -3 with the back end at its bottom (D2 = D3 = D4 = -3, F = 0) gives 0, whatever the weights. Without it an input beyond full scale reads floor(3 S) + 639 at the top and 384 - floor(3 S) at the bottom, short of the end codes whenever S is below 128 LSB. The end bin of the back end begins where the stage-1 residue is within one LSB of the back end's range, so it begins at most one input LSB inside full scale, where an ideal converter gives the end code as well. A digital gain correction was not used instead, since stretching the codes by 128 / S would leave a missing code every S / (128 - S) codes.
 
 ## Calibration
 
@@ -55,7 +57,7 @@ From the edge that raises CAL_EN to the edge that stores the weights is 28 cycle
 
 ## Interlocks
 
-- The converter is awake on a rising edge when PD is low on that edge and on the 13 before it (settle count 14). The first valid conversion after PD falls is the one set up on the 14th rising edge with PD low.
+- The converter is awake on a rising edge when PD is low on that edge and on the SETTLE - 1 before it (parameter SETTLE, 14 by default). The first valid conversion after PD falls is the one set up on the 14th rising edge with PD low. The counter is sized from SETTLE, and a SETTLE below 1 stops elaboration.
 - A calibration is pending after RST_N and after a CAL_REQ edge with PD low. CAL_REQ is ignored while PD is high or while a calibration runs.
 - A pending calibration starts on an awake edge once no forced conversion is among the three before, so that a restart never sums stale forced conversions.
 - PD aborts a running calibration and keeps the old weights. If CAL_DONE is set, PD also clears a pending request, and the host repeats it after waking. Without valid weights the request stays pending.
@@ -73,8 +75,14 @@ Icarus passes each port to d_cosim as one 32-bit word, so a port wider than 32 b
 | result[0:24] | code[0..9], code_valid, cal_done, w_rdata[0..12] |
 | drive[0:15] | cal_en, cal_therm[0..5], cal_vcm[0..7], cal_shift |
 
-In spice/digital.spice every input has a 3 fF load and an adc_bridge with a single 0.9 V threshold, since a level between two thresholds would reach the logic as X, and an X on CLK counts as an edge. d_cosim has a 0.3 ns output delay for clock to output. Outputs leave through dac_bridge at 0 and 1.8 V with 0.2 ns edges, and the 16 calibration outputs pass through two inverters on VDD (spice/inv.spice, then spice/inv_1p26.spice) that stand for the output buffers. The model's sim_args holds `$ROOT/build/rtl/birpipe_cosim.vvp`, built by `make rtl`.
+In spice/digital.spice every input has a 3 fF load and an adc_bridge with a single threshold at half the supply, since a level between two thresholds would reach the logic as X, and an X on CLK counts as an edge. d_cosim has a 0.3 ns output delay for clock to output. Outputs leave through dac_bridge at 0 V and the supply with 0.2 ns edges, and the 16 calibration outputs pass through two inverters on VDD (spice/inv.spice, then spice/inv_1p26.spice) that stand for the output buffers. Bridges have no supply pin, so their levels are written with the deck's parameter {vdd}, which every sign-off header defines. The model's sim_args holds `$ROOT/build/rtl/birpipe_cosim.vvp`, built by `make rtl`. rtl/make_digital.py writes spice/digital.spice.
 
 ## Testbench
 
-rtl/tb_birpipe_digital.sv drives the block from a behavioural converter (stage-1 gain error, unit mismatch, back-end offset) on the timing above, and checks every cycle against a reference sequencer. It prints `failures`, `cal_conversions` and `unknown_outputs` as figures, then a count line and PASS or FAIL. `make test-rtl` runs it, and tests/test_rtl.py also builds it with BREAK_CHECK defined, which shifts one expected value, and requires that run to fail.
+rtl/tb_birpipe_digital.sv drives the block from a behavioural converter (stage-1 gain error, unit mismatch, back-end offset) on the timing above, and checks every cycle against a reference sequencer. Separate monitors check the specified timing without the reference: no valid code sooner than SETTLE + 3 edges after PD falls, a valid code exactly then if CAL_DONE stays set and nothing is forced, CAL_DONE falling only with RST_N, and the weights changing only on RST_N, on a port write to that address, or all together 28 edges after a calibration starts. The end cases calibrate at six stage-1 gains (S from 122.25 to 131.75 LSB) and require 1023 and 0 beyond full scale and the line up to one LSB inside it, and an ideal converter must give floor(v) + 512. It prints `failures`, `cal_conversions` and `unknown_outputs` as figures, then a count line and PASS or FAIL. The parameter SETTLE passes through to the block.
+
+`make test-rtl` runs it. tests/test_rtl.py also runs it with SETTLE 17 and 20, and with the planted fault tests/faults/logic_step_rounding.patch, which signoff applies as fault_logic and which must fail the bench.
+
+## Power estimate
+
+rtl/power_estimate.sh maps the block to sky130_fd_sc_hd with Yosys and reports vectorless power at tt with OpenSTA, into build/power. The figure leaves out wiring and the clock tree.
