@@ -1,6 +1,5 @@
 #!/bin/sh
-# Vectorless power estimate of birpipe_digital: Yosys maps it to sky130_fd_sc_hd at tt, OpenSTA reports
-# its power at 10 MHz. There are no wires and no clock tree, so the figure is a lower estimate.
+# No wires and no clock tree, so the figure is a lower estimate.
 set -e
 LIB=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 OUT=build/power

@@ -460,7 +460,7 @@ module tb_birpipe_digital #(
     valid_seen = code_valid;
   end
 
-  // PLAN TIMING
+  // SPECIFIED TIMING
   // Checked from the specified timing alone, apart from the reference sequencer.
   int  low_run = 0;                      // rising edges in a row with PD low
   bit  done_lost = 1'b1, forced_in_run = 1'b0, reset_seen = 1'b1;
@@ -485,7 +485,8 @@ module tb_birpipe_digital #(
     check_weight_changes();
   end
 
-  // First valid code exactly the settle count plus latency after PD falls, if CAL_DONE stays set and nothing is forced
+  // First valid code the settle count plus latency after PD falls, if CAL_DONE stays set and
+  // nothing is forced
   always @(negedge clk) begin
     #6;
     if (code_valid)

@@ -53,7 +53,7 @@ Each forced conversion adds its back-end value B = 32 D2 + 8 D3 + 2 D4 + F to a 
 - S4 = floor((sum + 1) / 3), the mean step in quarter LSB, equal to floor((4 sum + 6) / 12) and to round(sum / 3) since a third never ties
 - W_k = (k - 3) S4
 
-From the edge that raises CAL_EN to the edge that stores the weights is 28 cycles. The codes of the 24 forced conversions and the 3 after them are invalid, 27 in all.
+From the edge that raises CAL_EN to the edge that stores the weights is 28 cycles. The codes of the 24 forced conversions and the 3 after them are invalid, 27 in all. A calibration therefore needs PD low on SETTLE + 28 = 42 rising edges in a row, from the first edge with PD low to the store edge, and the first valid code leaves on the falling edge after the 44th. After RST_N the synchronizer adds two edges (46). A CAL_REQ in the settle window starts on the awake edge, so it delays the first valid code by exactly those 27 codes.
 
 ## Interlocks
 
