@@ -2,9 +2,9 @@ CPU time
 ========
 
 The converter has 2,292 MOSFETs in transient (27 comparators of 25, mdac1 436, three mdac2 of 142, four amplifiers
-of 105, clockgen 220) plus the logic in d_cosim. Two benches run the whole converter: ``cal_ramp`` for 61.5 cycles
-(settle count, 28 calibration slots, 13 ramp points, latency) and ``wake`` for 76.5 cycles, 20 of them in
-power-down. Both run at the four corners, so CI starts eight whole-converter runs. Each is one ngspice thread, and
+of 105, clockgen 220) plus the logic in d_cosim. Two benches run the whole converter: ``cal_ramp`` for 62.5 cycles
+(settle count, 28 calibration slots, 12 ramp points and two beyond full scale, latency) and ``wake`` for 76.5
+cycles, 20 of them in power-down. Both run at the four corners, so CI starts eight whole-converter runs. Each is one ngspice thread, and
 CI has eight cores, so the CI wall time is set by the slowest run plus the time that it waited for a free core.
 
 Budget
@@ -42,6 +42,9 @@ The CI run of 2026-12-21 at 14:15 (commit 4f327a9, which differs from 7a0904e on
 list, a fresh clone with an empty HOME) ended in SIGNOFF OPEN with every figure equal to the run above. It took
 2,425 s of wall time and 276.5 minutes of CPU time, within the 60-minute budget; its longest runs were
 ``cal_ramp`` at ss_hot (34.2 minutes) and ``wake`` at ss_hot (33.0 minutes).
+
+The under-range point adds one cycle to ``cal_ramp``. Its first run, at ss_hot (signoff sim of 2026-12-21 at
+16:21, on a machine shared with other runs), took 46.4 minutes of wall time and about 42 minutes of CPU time.
 
 Every other bench took under half a minute a run (``input_switch`` 25 s, ``bias_startup`` 4 to 6 s, both loop
 benches 1 to 2 s, ``logic`` and ``reset`` under 1 s). ``comparator``, ``ladder`` and ``clockgen`` have no row, so

@@ -173,4 +173,5 @@ each finding, its fix, and the test or run that covers it. "Pending" names the r
        weights. The end bin begins at most one LSB inside full scale, where an ideal converter gives the end code
        too, so no code further inside moves.
      - Icarus bench at six values of S (122.25 to 131.75 LSB): ends, the line up to one LSB inside full scale, and
-       no clamp further inside. Rows overrange_code and underrange_code on ``cal_ramp`` at every corner.
+       no clamp further inside. Rows overrange_code and underrange_code on ``cal_ramp`` at every corner; at
+       ss_hot 1023 and 0, ramp codes unchanged (``signoff sim cal_ramp --corner ss_hot``, 2026-12-21 at 16:21).

@@ -35,7 +35,8 @@ named beside it; `signoff sim signoff/birpipe.toml BENCH --corner C` repeats one
 | reset: unknown outputs after reset in Icarus | 0 | 0 | CI run of 2026-12-21 at 13:25, `reset` |
 | logic_cases (own row): failures of the Icarus logic bench | 0 | 0 | CI run of 2026-12-21 at 13:25, `logic` |
 | convert_typical: calibration, then a 12-point ramp, worst distance from the best-fit line | 1 LSB | 0.86 LSB (tt), ramp gain 515 LSB/V, over-range code 1023 | CI run of 2026-12-21 at 13:25, `cal_ramp` |
-| convert_corners: the same at every corner | 1.5 LSB | 0.86 (tt), 0.78 (ss_cold), 0.78 (ss_hot), 0.96 (ff_hot) LSB; the over-range point gives 1022 at ss_cold and ss_hot | same |
+| convert_corners: the same at every corner | 1.5 LSB | 0.86 (tt), 0.78 (ss_cold), 0.78 (ss_hot), 0.96 (ff_hot) LSB; the over-range point gave 1022 at ss_cold and ss_hot before the end clamp | same |
+| overrange_code, underrange_code (own rows): code for +1.063 V and -1.063 V after calibration | 1023, 0 | 1023 and 0 (ss_hot; ramp unchanged at 0.78 LSB, 511 LSB/V); run before the bridges took their levels from the supply; the other corners not yet run with the end clamp | signoff sim of 2026-12-21 at 16:21, `cal_ramp --corner ss_hot` |
 | active_power: VDD and reference pins over the ramp | 12 mW | 3.73 mW (tt) | same |
 | wake: release to a code within 2 LSB of the pre-sleep code | 2 us | 1.68 us at tt, ss_cold, ss_hot and ff_hot | CI run of 2026-12-21 at 13:25, `wake` |
 | powerdown_current: VDD and reference pins, last 0.5 us of power-down | 10 uA | 21.6 uA (ff_hot, missed; leakage, see `doc/notes/powerdown-leakage.md`); 0.71 (tt), 0.56 (ss_cold), 0.85 (ss_hot) uA | same |
