@@ -126,8 +126,8 @@ each finding, its fix, and the test or run that covers it. "Pending" names the r
      - Bridge levels from the deck's supply parameter (out_high={vdd}, threshold {vdd/2}) in
        ``rtl/make_digital.py``. The logic's power is estimated at 0.15 to 0.22 mW at tt in the datasheet, from
        Yosys and OpenSTA with the kit's Liberty (``rtl/power_estimate.sh``).
-     - ``tests/test_rtl.py`` (bridge levels at 1.71, 1.8 and 1.89 V); a one-off ff_hot deck, see
-       ``doc/notes/bridge-supply-levels.md``.
+     - ``tests/test_rtl.py`` (bridge levels at 1.71, 1.8 and 1.89 V); ``tests/cases/bridge_levels`` at ff_hot
+       (2026-12-21, 17:14): bridge high 1.89 V, see ``doc/notes/bridge-supply-levels.md``.
    * - C8
      - The logic bench planted its check bug through an ifdef (BREAK_CHECK) in the bench itself, so the product's
        bench carried a switch and no sign-off fault stood for the logic.

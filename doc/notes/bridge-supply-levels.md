@@ -6,8 +6,10 @@ fully off, and at 1.71 V the bridges drove above the supply. The input bridges h
 
 Fix: a dac_bridge has no supply pin, but ngspice evaluates a parameter expression in its model line, so the levels
 are now out_high={vdd} and out_undef={vdd/2}, and the input threshold is {vdd/2}. Every sign-off header defines
-vdd. A one-off deck at ff_hot (signoff sim, 2026-12-21 at 16:32, the logic with its output inverters through a
-power-on calibration) measured:
+vdd. The deck tests/cases/bridge_levels/bridge.sp runs the logic with its output inverters through a power-on
+calibration, and one inv cell alone with its input at 1.8 V and at VDD (`signoff sim
+tests/cases/bridge_levels/check.toml bridge_levels --corner ff_hot`). At ff_hot it gave, on 2026-12-21 at 16:32
+for a copy of the old bridges and at 17:14 for the new ones:
 
 | Quantity | out_high=1.8 | out_high={vdd} |
 |---|---|---|

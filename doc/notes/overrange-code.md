@@ -19,4 +19,6 @@ bench calibrates at six gains (S from 122.25 to 131.75 LSB) and checks the ends,
 full scale, and that the clamp never acts further inside.
 
 `cal_ramp` now also converts -1.063 V and prints `underrange_code`, which the row underrange_code holds at 0, as
-overrange_code holds the other end at 1023.
+overrange_code holds the other end at 1023. At ss_hot (`signoff sim signoff/birpipe.toml
+cal_ramp --corner ss_hot`, 2026-12-21 at 16:21) the two points gave 1023 and 0, and the ramp codes fit their line
+within 0.78 LSB (511.3 LSB/V), as in the CI run of 13:25.
