@@ -19,7 +19,9 @@ C_VXREF VXREF VSS 3f $ wire
 C_IBIAS IBIAS VSS 5f $ wire
 
 * INPUT PAIR
-XMTAIL TAIL IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 m=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 160 uA, units of the reference
+* With m alone the kit gives all copies one draw at a single unit's sigma, so every multiplied
+* device also carries mult=m, which scales its draw with the whole area.
+XMTAIL TAIL IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 m=8 mult=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 160 uA, units of the reference
 XM1A FA INP TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ lvt for headroom at 0.55 V and ss_cold, small gate for the feedback factor
 XM1B FB INN TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ pair of M1A
 C_TAIL TAIL VSS 4f $ wire
@@ -27,14 +29,14 @@ C_TAIL TAIL VSS 4f $ wire
 * FOLDED CASCODE
 * The whole sink is under common-mode control: a small control gm would leave the
 * first-stage level, and with it the output-stage current, off by the mirror errors.
-XMSA FA CMC1 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 160 uA, units of the VBN diode
-XMSB FB CMC1 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pair of MSA
-XMNCA XA VBNC FA VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 m=4 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 80 uA, half the tail for symmetric slewing
-XMNCB XB VBNC FB VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 m=4 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ pair of MNCA
-XMPCA XA VBPC PA1 VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 m=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ lvt keeps the cascode gate above ground at ss_cold
-XMPCB XB VBPC PB1 VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 m=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ pair of MPCA
-XMTA PA1 IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 m=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ top source, half the tail
-XMTB PB1 IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 m=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ pair of MTA
+XMSA FA CMC1 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=8 mult=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 160 uA, units of the VBN diode
+XMSB FB CMC1 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=8 mult=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pair of MSA
+XMNCA XA VBNC FA VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 m=4 mult=4 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 80 uA, half the tail for symmetric slewing
+XMNCB XB VBNC FB VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 m=4 mult=4 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ pair of MNCA
+XMPCA XA VBPC PA1 VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 m=4 mult=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ lvt keeps the cascode gate above ground at ss_cold
+XMPCB XB VBPC PB1 VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 m=4 mult=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ pair of MPCA
+XMTA PA1 IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 m=4 mult=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ top source, half the tail
+XMTB PB1 IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 m=4 mult=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ pair of MTA
 C_FA FA VSS 3f $ wire
 C_FB FB VSS 3f $ wire
 C_XA XA VSS 5f $ wire
@@ -47,10 +49,10 @@ C_XB XB VSS 5f $ wire
 XRST XA XB PS PSB VDD VSS tgate_lvt_1
 
 * OUTPUT STAGE
-XMOA OUTP XA VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 m=8 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 160 uA, sized for slewing
-XMOB OUTN XB VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 m=8 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ pair of MOA
-XMLA OUTP CMC2 VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 m=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ whole load under common-mode control
-XMLB OUTN CMC2 VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 m=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ pair of MLA
+XMOA OUTP XA VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 m=8 mult=8 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 160 uA, sized for slewing
+XMOB OUTN XB VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 m=8 mult=8 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ pair of MOA
+XMLA OUTP CMC2 VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 m=8 mult=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ whole load under common-mode control
+XMLB OUTN CMC2 VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 m=8 mult=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ pair of MLA
 C_OUTP OUTP VSS 6f $ wire
 C_OUTN OUTN VSS 6f $ wire
 

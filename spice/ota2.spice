@@ -19,7 +19,9 @@ C_VXREF VXREF VSS 3f $ wire
 C_IBIAS IBIAS VSS 5f $ wire
 
 * INPUT PAIR
-XMTAIL TAIL IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 40 uA, units of the reference
+* With m alone the kit gives all copies one draw at a single unit's sigma, so every multiplied
+* device also carries mult=m, which scales its draw with the whole area.
+XMTAIL TAIL IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 m=4 mult=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 40 uA, units of the reference
 XM1A FA INP TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ a quarter of the stage-1 pair, lvt for headroom
 XM1B FB INN TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pair of M1A
 C_TAIL TAIL VSS 2f $ wire
@@ -27,14 +29,14 @@ C_TAIL TAIL VSS 2f $ wire
 * FOLDED CASCODE
 * The whole sink is under common-mode control: a small control gm would leave the
 * first-stage level, and with it the output-stage current, off by the mirror errors.
-XMSA FA CMC1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 40 uA, units of the VBN diode
-XMSB FB CMC1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pair of MSA
-XMNCA XA VBNC FA VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 m=2 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ 20 uA, half the tail for symmetric slewing
-XMNCB XB VBNC FB VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 m=2 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ pair of MNCA
-XMPCA XA VBPC PA1 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt keeps the cascode gate above ground at ss_cold
-XMPCB XB VBPC PB1 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pair of MPCA
-XMTA PA1 IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ top source, half the tail
-XMTB PB1 IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pair of MTA
+XMSA FA CMC1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=4 mult=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 40 uA, units of the VBN diode
+XMSB FB CMC1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=4 mult=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pair of MSA
+XMNCA XA VBNC FA VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 m=2 mult=2 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ 20 uA, half the tail for symmetric slewing
+XMNCB XB VBNC FB VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 m=2 mult=2 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ pair of MNCA
+XMPCA XA VBPC PA1 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt keeps the cascode gate above ground at ss_cold
+XMPCB XB VBPC PB1 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pair of MPCA
+XMTA PA1 IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ top source, half the tail
+XMTB PB1 IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pair of MTA
 C_FA FA VSS 3f $ wire
 C_FB FB VSS 3f $ wire
 C_XA XA VSS 3f $ wire
@@ -47,10 +49,10 @@ C_XB XB VSS 3f $ wire
 XRST XA XB PS PSB VDD VSS tgate_lvt_1
 
 * OUTPUT STAGE
-XMOA OUTP XA VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 m=10 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ 100 uA, 0.6 of the ota1 output gm for the 180 fF load
-XMOB OUTN XB VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 m=10 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ pair of MOA
-XMLA OUTP CMC2 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 m=10 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ whole load under common-mode control
-XMLB OUTN CMC2 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 m=10 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pair of MLA
+XMOA OUTP XA VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 m=10 mult=10 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ 100 uA, 0.6 of the ota1 output gm for the 180 fF load
+XMOB OUTN XB VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 m=10 mult=10 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ pair of MOA
+XMLA OUTP CMC2 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 m=10 mult=10 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ whole load under common-mode control
+XMLB OUTN CMC2 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 m=10 mult=10 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pair of MLA
 C_OUTP OUTP VSS 4f $ wire
 C_OUTN OUTN VSS 4f $ wire
 
