@@ -1,0 +1,33 @@
+# Comparator offset above its budget
+
+The `comparator_offset` bench places 27 comparators on the ladder, as in the converter: four sub-ADCs of six
+at plus and minus 1/8, 3/8 and 5/8 of Vref, and the flash's three at minus 1/2, 0 and plus 1/2. Each input comes
+from a 200 Ohm source at VCM, the residue common mode. A binary search of ten steps (64 mV down to 0.125 mV) finds
+each trip point, and two more decisions 1 mV either side of it must fall on either side. The offset is the trip
+point less the tap pair's own difference, so ladder mismatch is left out.
+
+With mismatch, the rms offset over the 27 instances was 11.1 to 14.2 mV in every one of 12 runs (4 corners, 3
+samples, `signoff sim` of 2026-12-21 at 17:05), against a budget of 10 mV. The largest single offset was 35.7 mV,
+well inside the 125 mV redundancy. Without mismatch the offsets are 0.1 to 2.7 mV, of opposite sign at opposite
+thresholds (tt, 17:22).
+
+The offset grows with the threshold. Over all 12 runs:
+
+| Threshold | Instances | rms offset |
+|---|---|---|
+| 0 | 12 | 6.1 mV |
+| 1/8 Vref | 96 | 9.3 mV |
+| 3/8 Vref | 96 | 12.9 mV |
+| 1/2 and 5/8 Vref | 120 | 14.4 mV |
+
+At the middle tap the four input devices carry equal current, and their 3.1 mV each gives 6.2 mV, as measured.
+At the outer thresholds the gates of each pair sit at about 0.59 and 1.21 V. The lower device then carries
+little of the tail current, so the input-referred weight of the higher device's mismatch is close to two, and
+the two higher devices alone give about 9 mV. The latch adds the rest.
+
+Not fixed here. Reaching 10 mV at 5/8 Vref by area alone needs about twice the input-pair area, which doubles the
+load on every residue and the kick on the taps. The row stays on the pending list.
+
+The first check used 0.5 mV either side and failed once in 324 instances (ff_hot, sample 1, stage-1 comparator 2).
+That comparator decided low at the first step and high at every later one, down to 0.4 mV below the first
+input, so its memory of the previous decision was a few tenths of a mV. The check is now 1 mV either side.
