@@ -50,6 +50,25 @@ starts about 7.5 minutes in, and its ss_hot run, the longest at 37.7 minutes, en
 minutes. The bench limit is 90 minutes for both whole-converter benches, about two and a half times their longest
 run.
 
+The sampled benches run three samples at each of the four corners, 12 runs a bench (``signoff sim`` of
+2026-12-21, 17:05 to 17:12, two runs at a time):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Seconds a run
+     - CPU minutes for 12 runs
+   * - ``comparator_offset`` (rows comparator_offset and comparator_offset_worst share its runs)
+     - 29 to 43 (ss_cold the longest)
+     - 7.0
+   * - ``ota1_offset``
+     - 4 to 7
+     - 1.1
+   * - ``mdac1_caps``
+     - 2 to 3
+     - 0.5
+
 Per cycle at tt
 ---------------
 

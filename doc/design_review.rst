@@ -119,3 +119,17 @@ each finding, its fix, and the test or run that covers it. "Pending" names the r
        which also runs 76.5 cycles instead of 81; absolute tolerances of 100 pA and 10 uV in both whole-converter
        decks, for ss_hot.
      - ``doc/cpu_time.rst`` and the CI run that it names.
+   * - C4
+     - No deck had run with mismatch. Every multiplied device of ota1 and ota2 (tail, sinks, cascodes, top
+       sources, output devices, loads) was written with m=, which gives all copies one draw at the sigma of a
+       single unit, so a device of eight units drew sqrt(8) times too wide a mismatch.
+     - false pass or fail
+     - Each multiplied device carries mult equal to its m, which scales the kit's draw with the whole area and
+       leaves the current alone (checked against eight separate instances for nfet_01v8, pfet_01v8 and
+       pfet_01v8_lvt, ``doc/notes/mismatch-draws.md``). The comparator and the ladder have no m=, and every mdac1
+       and mdac2 capacitor unit is its own instance. Sampled benches for the comparator offset, ota1's offset and
+       the stage-1 units.
+     - Rows comparator_offset, comparator_offset_worst and ota1_offset, and the stretch row mdac1_unit_spread, at
+       every corner with 3 samples (``signoff sim``, 2026-12-21, 17:05 to 17:12). ``ota1_loop``, ``ota2_loop``
+       and ``settling`` at tt gave the figures of before (80.32 deg, 77.23 deg, 0.0153 mV). Pending:
+       comparator_offset, 11.1 to 14.2 mV rms against 10 mV.
