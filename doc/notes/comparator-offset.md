@@ -9,7 +9,8 @@ point less the tap pair's own difference, so ladder mismatch is left out.
 With mismatch, the rms offset over the 27 instances was 11.1 to 14.2 mV in every one of 12 runs (4 corners, 3
 samples, `signoff sim` of 2026-12-21 at 17:05), against a budget of 10 mV. The largest single offset was 35.7 mV,
 well inside the 125 mV redundancy. Without mismatch the offsets are 0.1 to 2.7 mV, of opposite sign at opposite
-thresholds (tt, 17:22).
+thresholds (tt, 17:22). With 10 mV of differential input added to every instance they all moved by -9.75 to
+-10.0 mV, which checks the bench's scale and sign.
 
 The offset grows with the threshold. Over all 12 runs:
 
@@ -23,7 +24,9 @@ The offset grows with the threshold. Over all 12 runs:
 At the middle tap the four input devices carry equal current, and their 3.1 mV each gives 6.2 mV, as measured.
 At the outer thresholds the gates of each pair sit at about 0.59 and 1.21 V. The lower device then carries
 little of the tail current, so the input-referred weight of the higher device's mismatch is close to two, and
-the two higher devices alone give about 9 mV. The latch adds the rest.
+the two higher devices alone give about 9 mV. The latch adds the rest. The same imbalance makes the outer
+thresholds follow the input common mode: 5 mV of common mode moved them by 10 mV, of opposite sign at plus and
+minus 5/8 Vref, and left the middle one in place, so the thresholds are only as good as the residue's common mode.
 
 Not fixed here. Reaching 10 mV at 5/8 Vref by area alone needs about twice the input-pair area, which doubles the
 load on every residue and the kick on the taps. The row stays on the pending list.
