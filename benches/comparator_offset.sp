@@ -112,6 +112,7 @@ tran 1n 1160n 0 10n
 
 * OFFSETS
 * Offset is the trip point less the tap pair's own difference, so the ladder's mismatch stays out.
+* The threshold is the trip point itself, ladder included, for the model.
 * Outside the search range the check fails and the offset reads as the range's end, 127.9 mV.
 compose positive values 3 5 7 9 11 13 3 5 7 9 11 13 3 5 7 9 11 13 3 5 7 9 11 13 4 8 12
 compose negative values 13 11 9 7 5 3 13 11 9 7 5 3 13 11 9 7 5 3 13 11 9 7 5 3 12 8 4
@@ -127,7 +128,9 @@ foreach name s1c1 s1c2 s1c3 s1c4 s1c5 s1c6 s2c1 s2c2 s2c3 s2c4 s2c5 s2c6 s3c1 s3
   meas tran below find v(x{$name}.q) at=1150n
   let offsets[k] = 1000*((p - m)/16 + dfinal - (tp - tn))
   let value = offsets[k]
+  let threshold = 1000*((p - m)/16 + dfinal)
   echo "offset_{$name}_mv = $&value"
+  echo "threshold_{$name}_mv = $&threshold"
   let bracketed = (above gt 0.5*v(vdd)[0]) and (below lt 0.5*v(vdd)[0])
   if bracketed = 0 and abs(dfinal) < 0.127
     echo "error: comparator {$name} did not trip between the two check decisions"
