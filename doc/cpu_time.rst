@@ -51,7 +51,7 @@ minutes. The bench limit is 90 minutes for both whole-converter benches, about t
 run.
 
 The sampled benches run three samples at each of the four corners, 12 runs a bench (``signoff sim`` of
-2026-12-21, 17:05 to 17:12, two runs at a time):
+2026-12-21, 17:05 to 17:16, two runs at a time):
 
 .. list-table::
    :header-rows: 1

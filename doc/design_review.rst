@@ -130,6 +130,6 @@ each finding, its fix, and the test or run that covers it. "Pending" names the r
        and mdac2 capacitor unit is its own instance. Sampled benches for the comparator offset, ota1's offset and
        the stage-1 units.
      - Rows comparator_offset, comparator_offset_worst and ota1_offset, and the stretch row mdac1_unit_spread, at
-       every corner with 3 samples (``signoff sim``, 2026-12-21, 17:05 to 17:12). ``ota1_loop``, ``ota2_loop``
+       every corner with 3 samples (``signoff sim``, 2026-12-21, 17:05 to 17:16). ``ota1_loop``, ``ota2_loop``
        and ``settling`` at tt gave the figures of before (80.32 deg, 77.23 deg, 0.0153 mV). Pending:
        comparator_offset, 11.1 to 14.2 mV rms against 10 mV.

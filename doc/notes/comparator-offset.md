@@ -28,7 +28,7 @@ the two higher devices alone give about 9 mV. The latch adds the rest. The same 
 thresholds follow the input common mode: 5 mV of common mode moved them by 10 mV, of opposite sign at plus and
 minus 5/8 Vref, and left the middle one in place, so the thresholds are only as good as the residue's common mode.
 
-Not fixed here. A trial with input devices of 8/0.3 instead of 4/0.3 (not kept, tt, 17:33) gave 9.0 and 9.7 mV
+Not fixed here. A trial with input devices of 8/0.3 instead of 4/0.3 (not kept, tt, 17:28) gave 9.0 and 9.7 mV
 for samples 1 and 2, against 11.3 and 11.7 mV, and sample 3 was the worst of the three before. Area alone would
 need more than twice the input pairs, which doubles the load on every residue and the kick on the taps, and the
 latch's share does not shrink with it. The row stays on the pending list.

@@ -10,7 +10,7 @@ current is unchanged and the sigma scales with the whole area. The comparator, l
 have no multiplied devices, and in mdac1 and mdac2 every capacitor unit is its own instance.
 
 `tests/cases/mult_draw.py` compares three builds of the same device, 200 copies each, at seed 11 (about six
-minutes, since it loads the kit with `.lib`). Run of 2026-12-21 at 17:15:
+minutes, since it loads the kit with `.lib`). Run of 2026-12-21 at 17:16:
 
 | Device | Eight instances | m=8 | m=8 mult=8 |
 |---|---|---|---|
