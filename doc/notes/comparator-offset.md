@@ -10,7 +10,7 @@ With mismatch, the rms offset over the 27 instances was 11.1 to 14.2 mV in every
 samples, `signoff sim` of 2026-12-21 at 17:05), against a budget of 10 mV. The largest single offset was 35.7 mV,
 well inside the 125 mV redundancy. Without mismatch the offsets are 0.1 to 2.7 mV, of opposite sign at opposite
 thresholds (tt, 17:22). With 10 mV of differential input added to every instance they all moved by -9.75 to
--10.0 mV, which checks the bench's scale and sign.
+-10.0 mV (tt, 17:25), which checks the bench's scale and sign.
 
 The offset grows with the threshold. Over all 12 runs:
 
