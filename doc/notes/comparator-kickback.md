@@ -10,3 +10,6 @@ Fix: each input gate is reached through 10 kOhm of poly with 50 fF of MIM to VSS
 equal local capacitors and cancels between the signal and threshold gates whatever the source impedance, and the
 taps see it spread over about 0.5 ns. The filter delays the input by about 0.5 ns, which at a full-scale 3.3 MHz
 input is up to 10 mV of threshold error, well inside the 125 mV redundancy.
+
+The resistors are now 20 kOhm, chosen with the larger input pairs of the offset fix (comparator-offset.md). The
+delay is then about 1.2 ns, and the threshold error at a full-scale 3.3 MHz input up to about 25 mV.
