@@ -1,6 +1,6 @@
 ladder tap accuracy, current, power-down leakage and kick recovery
 
-.param qhigh=26f qlow=13f
+.param qhigh=59f qlow=21f $ four comparators of 6/0.6 inputs, measured at tt
 
 * SUPPLY AND REFERENCES
 VDD vdd 0 {vdd}
@@ -45,8 +45,8 @@ XL15 t15 tapload
 
 * KICK
 * One strobe of four comparators on the +5/8 pair, drawn in 0.2 ns. The comparators' input
-* filters spread it over about 0.5 ns, so this is the harder case. Gates on T13 take about
-* twice the channel charge of those on T3.
+* filters spread it over about 1.2 ns, so this is the harder case. Gates on T13 take about
+* three times the channel charge of those on T3.
 IKICKP t13 0 pwl(0 0 1u 0 1.00005u {qhigh/0.2n} 1.0002u {qhigh/0.2n} 1.00025u 0)
 IKICKN t3 0 pwl(0 0 1u 0 1.00005u {qlow/0.2n} 1.0002u {qlow/0.2n} 1.00025u 0)
 
