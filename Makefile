@@ -3,7 +3,7 @@ VVP      ?= vvp
 BUILD_RTL = build/rtl
 RTL       = rtl/birpipe_digital.sv
 
-.PHONY: rtl test-rtl
+.PHONY: rtl test-rtl layout
 
 rtl: $(BUILD_RTL)/birpipe_cosim.vvp
 
@@ -20,6 +20,14 @@ test-rtl: $(BUILD_RTL)/tb_birpipe_digital.vvp
 	tail -n 6 $(BUILD_RTL)/tb_birpipe_digital.log
 	grep -qx PASS $(BUILD_RTL)/tb_birpipe_digital.log
 
+# LAYOUT
+PYTHON_EXE ?= python3
+
+layout: build/gds/ota1.gds
+
+build/gds/ota1.gds: layout/ota1.py
+	$(PYTHON_EXE) layout/ota1.py
+
 # SIGN-OFF
 CONFIGS = $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS = $(filter-out %.limits.toml,$(CONFIGS))
@@ -29,7 +37,7 @@ SIGNOFF_CONFIGS = $(filter-out %.limits.toml,$(CONFIGS))
 pytest: rtl
 	python3 -m pytest -q tests
 
-signoff: rtl
+signoff: rtl layout
 	@status=0; for config in $(SIGNOFF_CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 test: pytest signoff

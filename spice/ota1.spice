@@ -12,17 +12,11 @@ XMNBC NCREP NCREP VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=1
 XMPBP PCREP PCREP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ replica of the PMOS cascode
 XRBPC PCREP VBPC VSS sky130_fd_pr__res_high_po_0p35 l=21 $ 0.42 V, the cascode body sits at VDD
 XMNBP VBPC VBN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pulls the PMOS cascode bias
-C_VBN VBN VSS 3f $ wire
-C_VBNC VBNC VSS 3f $ wire
-C_VBPC VBPC VSS 3f $ wire
-C_VXREF VXREF VSS 3f $ wire
-C_IBIAS IBIAS VSS 5f $ wire
 
 * INPUT PAIR
 XMTAIL TAIL IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 m=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 160 uA, units of the reference
 XM1A FA INP TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ lvt for headroom at 0.55 V and ss_cold, small gate for the feedback factor
 XM1B FB INN TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ pair of M1A
-C_TAIL TAIL VSS 4f $ wire
 
 * FOLDED CASCODE
 * The whole sink is under common-mode control: a small control gm would leave the
@@ -35,10 +29,6 @@ XMPCA XA VBPC PA1 VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 m=4 ad=2.32 as=2.32 pd
 XMPCB XB VBPC PB1 VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 m=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ pair of MPCA
 XMTA PA1 IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 m=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ top source, half the tail
 XMTB PB1 IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 m=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ pair of MTA
-C_FA FA VSS 3f $ wire
-C_FB FB VSS 3f $ wire
-C_XA XA VSS 5f $ wire
-C_XB XB VSS 5f $ wire
 
 * RESET
 * In the sampling phase the summing nodes sit on VCMI with no feedback, and the offset alone would
@@ -51,16 +41,12 @@ XMOA OUTP XA VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 m=8 ad=1.45 as=1.45 pd=10
 XMOB OUTN XB VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 m=8 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ pair of MOA
 XMLA OUTP CMC2 VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 m=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ whole load under common-mode control
 XMLB OUTN CMC2 VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 m=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ pair of MLA
-C_OUTP OUTP VSS 6f $ wire
-C_OUTN OUTN VSS 6f $ wire
 
 * COMPENSATION
 XRZA XA ZA VSS sky130_fd_pr__res_high_po_1p41 l=3 $ about 800 Ohm, zero pushed into the left half-plane
 XRZB XB ZB VSS sky130_fd_pr__res_high_po_1p41 l=3
 XCCA ZA OUTP sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2 $ 0.26 pF
 XCCB ZB OUTN sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2
-C_CCA OUTP VSS 26f $ bottom plate
-C_CCB OUTN VSS 26f $ bottom plate
 
 * CMFB CLOCKS
 * The sense switches close a few gate delays after the reference switches open, so the
@@ -95,11 +81,6 @@ XT1PB R1B S1B SH SHB VDD VSS tgate_lvt
 XT1PC R1C CMC1 SH SHB VDD VSS tgate_lvt
 XC1SA R1A R1C sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 $ switched, equal to held
 XC1SB R1B R1C sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-C_S1A S1A VSS 5f $ bottom plate
-C_S1B S1B VSS 5f $ bottom plate
-C_R1A R1A VSS 5f $ bottom plate
-C_R1B R1B VSS 5f $ bottom plate
-C_CMC1 CMC1 VSS 2f $ wire
 
 * OUTPUT CMFB
 XT2SA OUTP S2A SEN SENB VDD VSS tgate_lvt
@@ -117,11 +98,6 @@ XT2PB R2B S2B SH SHB VDD VSS tgate_lvt
 XT2PC R2C CMC2 SH SHB VDD VSS tgate_lvt
 XC2SA R2A R2C sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 $ switched, equal to held
 XC2SB R2B R2C sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-C_S2A S2A VSS 5f $ bottom plate
-C_S2B S2B VSS 5f $ bottom plate
-C_R2A R2A VSS 5f $ bottom plate
-C_R2B R2B VSS 5f $ bottom plate
-C_CMC2 CMC2 VSS 2f $ wire
 
 * POWER-DOWN
 XIPD PD PDB VDD VSS inv
