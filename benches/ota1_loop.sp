@@ -53,6 +53,17 @@ CSUMN yn 0 10f
 * The next stage samples while this one amplifies: its array through the input switches, its six
 * comparators with their input filters, and its amplifier in reset, all biased from the same cell.
 .include ../spice/stage2.spice
+.include ../spice/mdac2.spice
+.include ../spice/comparator.spice
+.include ../spice/ota2.spice
+.include ../spice/bias.spice
+.include ../spice/inv.spice
+.include ../spice/nand2.spice
+.include ../spice/nor2.spice
+.include ../spice/nor2_0p84.spice
+.include ../spice/tgate_lvt.spice
+.include ../spice/tgate_lvt_0p5.spice
+.include ../spice/tgate_lvt_1.spice
 XNEXT vdd 0 outp outn refp refn vcm vcmi nop non ib2 pa pab pa ps psb ps pa pab pdh pd str
 + t3 t5 t7 t9 t11 t13 d0 d1 d2 d3 d4 d5 stage2
 VSTR str 0 0

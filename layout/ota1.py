@@ -411,12 +411,6 @@ MIRROR = "PA1 PB1 TAIL TAIL PB1 PA1 TAIL TAIL IBIAS VBN VXREF VBNC TAIL TAIL PA1
 PMOS_ROW = [
     lambda x, y: mos_row(top, x, y, "p", 4, 0.5, [with_dummies(units("VDD", "IBIAS", MIRROR))], top="IBIAS"),
     lambda x, y: mos_row(top, x, y, "p", 1, 0.15, [["IBIAS", "PDB", "VDD", "PDB", "VBPC"]], top="PDB"),
-]
-PMOS_ROW_2 = [
-    # input pair, common centroid
-    lambda x, y: mos_row(top, x, y, "p", 2, 0.35, [with_dummies(
-        ["TAIL"] + sum((["INP" if net == "FA" else "INN", net, "INP" if net == "FA" else "INN", "TAIL"]
-                        for net in "FA FB FB FA FA FB FB FA".split()), []))], top="INP", bottom="INN", lvt=True, body="TAIL"),
     # PMOS cascodes and their replica
     lambda x, y: mos_row(top, x, y, "p", 4, 1, [
         ["PA1", "D", "PA1", "VBPC", "XA", "VBPC", "PA1"],
@@ -425,6 +419,12 @@ PMOS_ROW_2 = [
         units("PB1", "VBPC", ["XB", "XB"]),
         ["PA1", "VBPC", "XA", "VBPC", "PA1", "D", "PA1"],
         ["VDD", "PCREP", "PCREP", "PCREP", "VDD"]], top="VBPC", bottom="PCREP", lvt=True),
+]
+PMOS_ROW_2 = [
+    # input pair, common centroid
+    lambda x, y: mos_row(top, x, y, "p", 2, 0.35, [with_dummies(
+        ["TAIL"] + sum((["INP" if net == "FA" else "INN", net, "INP" if net == "FA" else "INN", "TAIL"]
+                        for net in "FA FB FB FA FA FB FB FA".split()), []))], top="INP", bottom="INN", lvt=True, body="TAIL"),
     # output loads
     lambda x, y: mos_row(top, x, y, "p", 4, 0.5, [with_dummies(units("VDD", "CMC2", "OUTP OUTN OUTN OUTP".split() * 4))],
                          top="CMC2"),
@@ -469,6 +469,10 @@ def draw_cells(cells, y):
 def channel(drops, y, tabs=()):
     """Tracks for every net that drops into this channel; returns the tracks and the channel top."""
     nets = sorted({net for _, _, net in drops} | {net for _, net, _ in tabs})
+    # Tracks of the two sides of a pair (OUTP and OUTN, XA and XB) are kept apart, to avoid coupling them.
+    for index in range(1, len(nets) - 1):
+        if nets[index][:-1] == nets[index - 1][:-1]:
+            nets[index], nets[index + 1] = nets[index + 1], nets[index]
     tracks = {net: y + 0.5 + TRACK * index for index, net in enumerate(nets)}
     for x, y_from, net in drops:
         rect(top, M1, x - 0.145, y_from, x + 0.145, tracks[net])
@@ -479,7 +483,7 @@ def channel(drops, y, tabs=()):
 
 y = 0.0
 tops = []
-for builders in (NMOS_ROW, NMOS_ROW_2 + RESISTORS, PMOS_ROW, PMOS_ROW_2):
+for builders in (NMOS_ROW + RESISTORS[:2], NMOS_ROW_2 + RESISTORS[2:], PMOS_ROW, PMOS_ROW_2):
     drops, height = draw_row(builders, y)
     tracks, y = channel(drops, height + 0.8)
 for group in (LOGIC, SWITCHES[:12]):
@@ -505,14 +509,26 @@ for x, side, top_net, bottom_net in places:
     rect(top, M3, tab - 0.25, tracks[top_net] - 0.2, tab + 0.75, tracks[top_net] + 0.2)
     square(top, VIA3, tab, tracks[top_net], 0.2)
     via2_at(top, tab + 0.5, tracks[top_net])
-right = top.bbox().right * layout.dbu + 1.5
-
 # met2 tracks, and met3 spines for nets in more than one channel
-spread = {}
+spread, reach = {}, {}
 for index, (tracks, drops, tabs) in enumerate(channels):
     for net in tracks:
         spread.setdefault(net, []).append(index)
-spine = {net: right + SPINE * index for index, net in enumerate(sorted(net for net, where in spread.items() if len(where) > 1))}
+        reach.setdefault(net, []).extend(x for x, _, other in drops if other == net)
+        reach[net].extend(x for x, other, _ in tabs if other == net)
+
+# Each spine takes the free slot nearest the middle of its net's drops, clear of the capacitor tabs.
+width = top.bbox().right * layout.dbu
+slots = [1.0 + SPINE * index for index in range(int((width - 1.0) / SPINE) + 1)]
+blocked = [(x - 0.4, x + 1.0) for x, _, _ in channels[-1][2]]
+free = [slot for slot in slots if not any(low - 0.4 < slot < high + 0.4 for low, high in blocked)]
+spine = {}
+for net in sorted((net for net, where in spread.items() if len(where) > 1), key=lambda net: len(reach[net])):
+    xs = sorted(reach[net])
+    middle = xs[len(xs) // 2]
+    slot = min(free, key=lambda slot: abs(slot - middle))
+    free.remove(slot)
+    spine[net] = slot
 for tracks, drops, tabs in channels:
     for net, track in tracks.items():
         xs = [x for x, _, other in drops if other == net]
