@@ -1,7 +1,6 @@
 """Draws ota1 with klayout.db: writes build/gds/ota1.gds and generates doc/ota1_layout.png."""
 
 import os
-import sys
 
 import klayout.db as db
 
@@ -114,7 +113,7 @@ def mos_row(cell, x0, y0, kind, w, l, islands, top=None, bottom=None, lvt=False,
     Gates on net top are contacted above the diffusion, gates on net bottom below. Returns the met1
     drops (x, y, net) that the channel above collects, and the ring's outer box.
     """
-    drops, heads, gates_x, dummies = [], {"top": [], "bottom": []}, [], []
+    drops, heads, dummies = [], {"top": [], "bottom": []}, []
     x, first, last = x0, None, None
     y1, y2 = y0, y0 + w
     for island in islands:
@@ -128,7 +127,6 @@ def mos_row(cell, x0, y0, kind, w, l, islands, top=None, bottom=None, lvt=False,
                 x += SD / 2
             else:
                 gate = x + l / 2
-                gates_x.append(gate)
                 if item == "D":
                     outer = x - SD / 2 if index == 1 else x + l + SD / 2
                     dummies.append((gate, outer))
@@ -171,7 +169,6 @@ def mos_row(cell, x0, y0, kind, w, l, islands, top=None, bottom=None, lvt=False,
         square(cell, MCON, outer, y2 + 1.095, 0.17)
     if dummies or heads["top"]:
         rect(cell, NPC, left, y2 + 0.28, right, y2 + (1.28 if dummies else 0.65))
-
     if heads["bottom"]:
         rect(cell, NPC, left, y1 - 0.65, right, y1 - 0.28)
     ring = (drop_left - 0.7, y1 - (1.3 if heads["bottom"] else 0.9), drop_right + 0.7, y2 + 2.0)
@@ -195,7 +192,6 @@ def resistor(cell, x0, y0, width, length, a, b):
     rect(cell, RPM, x0 - 0.2, middle - rpm, xb + head + 0.2, middle + rpm)
     rect(cell, NPC, x0 - 0.095, y1 - 0.095, xb + head + 0.095, y2 + 0.095)
     rect(cell, PSDM, x0 - 0.575, y1 - 0.575, xb + head + 0.575, y2 + 0.575)
-    middle = (y1 + y2) / 2
     slots = [middle] if width < 1 else [middle - 0.355, middle + 0.355]
     drops = []
     for end, sign, net in ((xa, -1, a), (xb, 1, b)):
@@ -482,7 +478,6 @@ def channel(drops, y, tabs=()):
 
 
 y = 0.0
-tops = []
 for builders in (NMOS_ROW + RESISTORS[:2], NMOS_ROW_2 + RESISTORS[2:], PMOS_ROW, PMOS_ROW_2):
     drops, height = draw_row(builders, y)
     tracks, y = channel(drops, height + 0.8)
@@ -509,6 +504,7 @@ for x, side, top_net, bottom_net in places:
     rect(top, M3, tab - 0.25, tracks[top_net] - 0.2, tab + 0.75, tracks[top_net] + 0.2)
     square(top, VIA3, tab, tracks[top_net], 0.2)
     via2_at(top, tab + 0.5, tracks[top_net])
+
 # met2 tracks, and met3 spines for nets in more than one channel
 spread, reach = {}, {}
 for index, (tracks, drops, tabs) in enumerate(channels):
