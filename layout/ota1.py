@@ -356,8 +356,8 @@ SWITCHES = [
 PINS = {"inv": "A Y", "nor2": "A B Y", "nand2": "A B Y", "tgate_lvt": "A B EN ENB", "tgate_lvt_1": "A B EN ENB"}
 
 # CAPACITORS: side, top plate, bottom plate
-CAPACITORS = [
-    (11.2, "ZA", "OUTP"), (11.2, "ZB", "OUTN"),
+MILLER = [(11.2, "ZA", "OUTP"), (11.2, "ZB", "OUTN")]
+HELD = [
     (4.85, "S1A", "CMC1"), (4.85, "S1B", "CMC1"), (4.85, "R1A", "R1C"), (4.85, "R1B", "R1C"),
     (4.85, "S2A", "CMC2"), (4.85, "S2B", "CMC2"), (4.85, "R2A", "R2C"), (4.85, "R2B", "R2C"),
 ]
@@ -375,54 +375,54 @@ def with_dummies(island):
     return [island[0], "D"] + island + ["D", island[-1]]
 
 
+def lone_dummy(net):
+    return [net, "D", net]
+
+
 # TRANSISTOR ROWS: each entry draws one guarded array at (x, y)
-NMOS_ROW = [
+# Fingers are as wide as the schematic's units, so that the extracted devices fall in the same model bins.
+BIAS_ROW = [
+    # PMOS sources, all units of the reference diode
+    lambda x, y: mos_row(top, x, y, "p", 8, 0.5, [
+        lone_dummy("VDD"), units("VDD", "IBIAS", "PA1 PB1 TAIL TAIL".split()),
+        ["IBIAS", "IBIAS", "VDD", "IBIAS", "VBNC"], ["VBN", "IBIAS", "VDD", "IBIAS", "VXREF"],
+        units("VDD", "IBIAS", "TAIL TAIL PB1 PA1".split()), lone_dummy("VDD")], top="IBIAS"),
+    lambda x, y: mos_row(top, x, y, "p", 1, 0.15, [["IBIAS", "PDB", "VDD", "PDB", "VBPC"]], top="PDB"),
+    lambda x, y: mos_row(top, x, y, "n", 5.3, 0.5, [with_dummies(["VSS", "VXREF", "VXREF"])], top="VXREF"),
+    lambda x, y: mos_row(top, x, y, "n", 1, 0.15, [["VBN", "PD", "VSS", "PD", "VBNC"], ["VXREF", "PD", "VSS"]], top="PD"),
+]
+INPUT_ROW = [
     # sinks with the VBN diode and the cascode-bias pull-down
     lambda x, y: mos_row(top, x, y, "n", 4, 0.5, [with_dummies(
         ["VBPC", "VBN", "VSS"] + units("VSS", "CMC1", "FA FB FB FA FA FB FB FA".split())[1:]
         + ["VBN", "VBN"])], top="CMC1", bottom="VBN"),
+    # input pair, common centroid, one finger a side of each drain
+    lambda x, y: mos_row(top, x, y, "p", 8, 0.35, [
+        lone_dummy("TAIL"), ["FA", "INP", "TAIL", "INN", "FB", "INN", "TAIL", "INP", "FA"], lone_dummy("TAIL")],
+        top="INP", bottom="INN", lvt=True, body="TAIL"),
+    lambda x, y: resistor(top, x, y, 0.35, 14, "VBNC", "NCREP"),
+    lambda x, y: resistor(top, x, y, 0.35, 21, "PCREP", "VBPC"),
+]
+CASCODE_ROW = [
+    # NMOS cascodes and their replica
+    lambda x, y: mos_row(top, x, y, "n", 5, 0.5, [
+        lone_dummy("VSS"), units("FA", "VBNC", ["XA"]), units("FB", "VBNC", ["XB", "XB"]), units("FA", "VBNC", ["XA"]),
+        ["VSS", "NCREP", "NCREP"], lone_dummy("VSS")], top="VBNC", bottom="NCREP"),
+    # PMOS cascodes and their replica
+    lambda x, y: mos_row(top, x, y, "p", 8, 1, [
+        lone_dummy("VDD"), units("PA1", "VBPC", ["XA"]), units("PB1", "VBPC", ["XB", "XB"]), units("PA1", "VBPC", ["XA"]),
+        ["VDD", "PCREP", "PCREP"], lone_dummy("VDD")], top="VBPC", bottom="PCREP", lvt=True),
+]
+OUTPUT_ROW = [
+    lambda x, y: resistor(top, x, y, 1.41, 3, "XA", "ZA"),
     # output devices, common centroid
     lambda x, y: mos_row(top, x, y, "n", 5, 0.5, [with_dummies(
         ["VSS"] + sum((["XA" if net == "OUTP" else "XB", net, "XA" if net == "OUTP" else "XB", "VSS"]
                        for net in "OUTP OUTN OUTN OUTP OUTP OUTN OUTN OUTP".split()), []))], top="XA", bottom="XB"),
-    lambda x, y: mos_row(top, x, y, "n", 2.65, 0.5, [with_dummies(["VSS", "VXREF", "VXREF", "VXREF", "VSS"])], top="VXREF"),
-]
-NMOS_ROW_2 = [
-    # NMOS cascodes and their replica
-    lambda x, y: mos_row(top, x, y, "n", 5, 0.5, [
-        ["FA", "D", "FA", "VBNC", "XA", "VBNC", "FA"],
-        ["FB", "VBNC", "XB", "VBNC", "FB", "VBNC", "XB", "VBNC", "FB"],
-        ["FA", "VBNC", "XA", "VBNC", "FA", "D", "FA"],
-        ["VSS", "NCREP", "NCREP", "D", "NCREP"]], top="VBNC", bottom="NCREP"),
-    lambda x, y: mos_row(top, x, y, "n", 1, 0.15, [["VBN", "PD", "VSS", "PD", "VBNC"], ["VXREF", "PD", "VSS"]], top="PD"),
-    lambda x, y: mos_row(top, x, y, "n", 0.42, 0.15, [["XA", "PD", "VSS", "PD", "XB"]], top="PD"),
-]
-RESISTORS = [
-    lambda x, y: resistor(top, x, y, 1.41, 3, "XA", "ZA"),
     lambda x, y: resistor(top, x, y, 1.41, 3, "XB", "ZB"),
-    lambda x, y: resistor(top, x, y, 0.35, 14, "VBNC", "NCREP"),
-    lambda x, y: resistor(top, x, y, 0.35, 21, "PCREP", "VBPC"),
-]
-MIRROR = "PA1 PB1 TAIL TAIL PB1 PA1 TAIL TAIL IBIAS VBN VXREF VBNC TAIL TAIL PA1 PB1 TAIL TAIL PB1 PA1".split()
-PMOS_ROW = [
-    lambda x, y: mos_row(top, x, y, "p", 4, 0.5, [with_dummies(units("VDD", "IBIAS", MIRROR))], top="IBIAS"),
-    lambda x, y: mos_row(top, x, y, "p", 1, 0.15, [["IBIAS", "PDB", "VDD", "PDB", "VBPC"]], top="PDB"),
-    # PMOS cascodes and their replica
-    lambda x, y: mos_row(top, x, y, "p", 4, 1, [
-        ["PA1", "D", "PA1", "VBPC", "XA", "VBPC", "PA1"],
-        units("PB1", "VBPC", ["XB", "XB"]),
-        units("PA1", "VBPC", ["XA", "XA"]),
-        units("PB1", "VBPC", ["XB", "XB"]),
-        ["PA1", "VBPC", "XA", "VBPC", "PA1", "D", "PA1"],
-        ["VDD", "PCREP", "PCREP", "PCREP", "VDD"]], top="VBPC", bottom="PCREP", lvt=True),
-]
-PMOS_ROW_2 = [
-    # input pair, common centroid
-    lambda x, y: mos_row(top, x, y, "p", 2, 0.35, [with_dummies(
-        ["TAIL"] + sum((["INP" if net == "FA" else "INN", net, "INP" if net == "FA" else "INN", "TAIL"]
-                        for net in "FA FB FB FA FA FB FB FA".split()), []))], top="INP", bottom="INN", lvt=True, body="TAIL"),
+    lambda x, y: mos_row(top, x, y, "n", 0.42, 0.15, [["XA", "PD", "VSS", "PD", "XB"]], top="PD"),
     # output loads
-    lambda x, y: mos_row(top, x, y, "p", 4, 0.5, [with_dummies(units("VDD", "CMC2", "OUTP OUTN OUTN OUTP".split() * 4))],
+    lambda x, y: mos_row(top, x, y, "p", 8, 0.5, [with_dummies(units("VDD", "CMC2", "OUTP OUTN OUTN OUTP".split() * 2))],
                          top="CMC2"),
 ]
 PORTS = "VDD VSS INP INN OUTP OUTN VCM IBIAS PS PSB PA PAB PDH PD".split()
@@ -462,13 +462,17 @@ def draw_cells(cells, y):
     return drops, height
 
 
+def partner(net):
+    """The other side of a differential pair: XA and XB, OUTP and OUTN."""
+    return net[:-1] + {"A": "B", "B": "A", "P": "N", "N": "P"}.get(net[-1], net[-1])
+
+
 def channel(drops, y, tabs=()):
     """Tracks for every net that drops into this channel; returns the tracks and the channel top."""
     nets = sorted({net for _, _, net in drops} | {net for _, net, _ in tabs})
-    # Tracks of the two sides of a pair (OUTP and OUTN, XA and XB) are kept apart, to avoid coupling them.
-    for index in range(1, len(nets) - 1):
-        if nets[index][:-1] == nets[index - 1][:-1]:
-            nets[index], nets[index + 1] = nets[index + 1], nets[index]
+    # The second side of each pair (OUTN, XB) takes a track in the upper half, away from its partner.
+    second = [net for net in nets if net[-1] in "BN" and partner(net) in nets]
+    nets = [net for net in nets if net not in second] + second
     tracks = {net: y + 0.5 + TRACK * index for index, net in enumerate(nets)}
     for x, y_from, net in drops:
         rect(top, M1, x - 0.145, y_from, x + 0.145, tracks[net])
@@ -477,33 +481,40 @@ def channel(drops, y, tabs=()):
     return tracks, y + 0.5 + TRACK * len(nets) + 0.4
 
 
+def capacitor_row(caps, drops, y):
+    """Capacitors above a channel, their plates brought down into it; returns the top and the x taken."""
+    tabs, places, x = [], [], 0.5
+    for side, top_net, bottom_net in caps:
+        places.append((x, side, top_net, bottom_net))
+        tabs += [(x + 0.5, bottom_net, "m3"), (x + side - 1.2, top_net, "m4")]
+        x += side + 2.0
+    tracks, cap_y = channel(drops, y, tabs)
+    for x, side, top_net, bottom_net in places:
+        plate3, plate4 = capacitor(top, x, cap_y + 1.0, side)
+        rect(top, M3, x + 0.25, tracks[bottom_net] - 0.2, x + 0.75, plate3[1] + 0.1)
+        via2_at(top, x + 0.5, tracks[bottom_net])
+        tab = x + side - 1.2
+        rect(top, M4, tab - 0.25, tracks[top_net] - 0.2, tab + 0.25, plate4[1] + 0.1)
+        rect(top, M3, tab - 0.25, tracks[top_net] - 0.2, tab + 0.75, tracks[top_net] + 0.2)
+        square(top, VIA3, tab, tracks[top_net], 0.2)
+        via2_at(top, tab + 0.5, tracks[top_net])
+    # Other met3 keeps 1.2 um from a bottom plate.
+    return cap_y + 1.0 + max(side for side, _, _ in caps) + 0.5, (-1.5, x + side + 1.7)
+
+
+# From the bias sources up to the output stage, whose Miller capacitors sit right above it; then the
+# CMFB gates and switches, with their capacitors on top.
 y = 0.0
-for builders in (NMOS_ROW + RESISTORS[:2], NMOS_ROW_2 + RESISTORS[2:], PMOS_ROW, PMOS_ROW_2):
+for builders in (BIAS_ROW, INPUT_ROW, CASCODE_ROW):
     drops, height = draw_row(builders, y)
     tracks, y = channel(drops, height + 0.8)
+drops, height = draw_row(OUTPUT_ROW, y)
+y, miller = capacitor_row(MILLER, drops, height + 0.8)
 for group in (LOGIC, SWITCHES[:12]):
     drops, height = draw_cells(group, y + 0.5)
     tracks, y = channel(drops, height + 0.3)
 drops, height = draw_cells(SWITCHES[12:], y + 0.5)
-
-# capacitors above the last channel, their plates brought down into it
-tab_nets = []
-x = 0.5
-places = []
-for side, top_net, bottom_net in CAPACITORS:
-    places.append((x, side, top_net, bottom_net))
-    tab_nets += [(x + 0.5, bottom_net, "m3"), (x + side - 1.2, top_net, "m4")]
-    x += side + 2.0
-tracks, cap_y = channel(drops, height + 0.3, tab_nets)
-for x, side, top_net, bottom_net in places:
-    plate3, plate4 = capacitor(top, x, cap_y + 1.0, side)
-    rect(top, M3, x + 0.25, tracks[bottom_net] - 0.2, x + 0.75, plate3[1] + 0.1)
-    via2_at(top, x + 0.5, tracks[bottom_net])
-    tab = x + side - 1.2
-    rect(top, M4, tab - 0.25, tracks[top_net] - 0.2, tab + 0.25, plate4[1] + 0.1)
-    rect(top, M3, tab - 0.25, tracks[top_net] - 0.2, tab + 0.75, tracks[top_net] + 0.2)
-    square(top, VIA3, tab, tracks[top_net], 0.2)
-    via2_at(top, tab + 0.5, tracks[top_net])
+capacitor_row(HELD, drops, height + 0.3)
 
 # met2 tracks, and met3 spines for nets in more than one channel
 spread, reach = {}, {}
@@ -513,16 +524,20 @@ for index, (tracks, drops, tabs) in enumerate(channels):
         reach.setdefault(net, []).extend(x for x, _, other in drops if other == net)
         reach[net].extend(x for x, other, _ in tabs if other == net)
 
-# Each spine takes the free slot nearest the middle of its net's drops, clear of the capacitor tabs.
+# Each spine takes the free slot nearest the middle of its net's drops, clear of the capacitor tabs and
+# of the Miller capacitors, which every spine from below to above them would cross.
 width = top.bbox().right * layout.dbu
 slots = [1.0 + SPINE * index for index in range(int((width - 1.0) / SPINE) + 1)]
-blocked = [(x - 0.4, x + 1.0) for x, _, _ in channels[-1][2]]
+blocked = [(x - 0.4, x + 1.0) for x, _, _ in channels[-1][2]] + [miller]
 free = [slot for slot in slots if not any(low - 0.4 < slot < high + 0.4 for low, high in blocked)]
 spine = {}
 for net in sorted((net for net, where in spread.items() if len(where) > 1), key=lambda net: len(reach[net])):
     xs = sorted(reach[net])
     middle = xs[len(xs) // 2]
-    slot = min(free, key=lambda slot: abs(slot - middle))
+    # The two sides of a pair never run side by side.
+    other = spine.get(partner(net))
+    slot = min((slot for slot in free if other is None or abs(slot - other) > 2 * SPINE),
+               key=lambda slot: abs(slot - middle))
     free.remove(slot)
     spine[net] = slot
 for tracks, drops, tabs in channels:
