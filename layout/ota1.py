@@ -425,6 +425,8 @@ OUTPUT_ROW = [
     lambda x, y: mos_row(top, x, y, "p", 8, 0.5, [with_dummies(units("VDD", "CMC2", "OUTP OUTN OUTN OUTP".split() * 2))],
                          top="CMC2"),
 ]
+# Nets whose coupling to one another upsets the loops: the differential path and both CMFB networks.
+SIGNALS = set("INP INN FA FB XA XB ZA ZB OUTP OUTN CMC1 CMC2 S1A S1B S2A S2B R1A R1B R1C R2A R2B R2C".split())
 PORTS = "VDD VSS INP INN OUTP OUTN VCM IBIAS PS PSB PA PAB PDH PD".split()
 PROBED = "VBN VXREF S1A S1B S2A S2B CMC1 CMC2 XA XB".split()
 
@@ -470,9 +472,15 @@ def partner(net):
 def channel(drops, y, tabs=()):
     """Tracks for every net that drops into this channel; returns the tracks and the channel top."""
     nets = sorted({net for _, _, net in drops} | {net for _, net, _ in tabs})
-    # The second side of each pair (OUTN, XB) takes a track in the upper half, away from its partner.
-    second = [net for net in nets if net[-1] in "BN" and partner(net) in nets]
-    nets = [net for net in nets if net not in second] + second
+    # Signal tracks alternate with quiet ones (supplies, bias, clocks) as far as these last, and the second
+    # side of each pair follows the first sides, away from its partner.
+    loud = [net for net in nets if net in SIGNALS]
+    loud = [net for net in loud if not (net[-1] in "BN" and partner(net) in loud)] + \
+        [net for net in loud if net[-1] in "BN" and partner(net) in loud]
+    quiet = [net for net in nets if net not in SIGNALS]
+    nets = []
+    while loud or quiet:
+        nets.append(quiet.pop(0) if quiet and (not loud or not nets or nets[-1] in SIGNALS) else loud.pop(0))
     tracks = {net: y + 0.5 + TRACK * index for index, net in enumerate(nets)}
     for x, y_from, net in drops:
         rect(top, M1, x - 0.145, y_from, x + 0.145, tracks[net])
@@ -503,18 +511,19 @@ def capacitor_row(caps, drops, y):
 
 
 # From the bias sources up to the output stage, whose Miller capacitors sit right above it; then the
-# CMFB gates and switches, with their capacitors on top.
+# CMFB gates, and each CMFB network's switches under its own capacitors, so the two networks stay apart.
 y = 0.0
 for builders in (BIAS_ROW, INPUT_ROW, CASCODE_ROW):
     drops, height = draw_row(builders, y)
     tracks, y = channel(drops, height + 0.8)
 drops, height = draw_row(OUTPUT_ROW, y)
 y, miller = capacitor_row(MILLER, drops, height + 0.8)
-for group in (LOGIC, SWITCHES[:12]):
-    drops, height = draw_cells(group, y + 0.5)
-    tracks, y = channel(drops, height + 0.3)
+drops, height = draw_cells(LOGIC, y + 0.5)
+tracks, y = channel(drops, height + 0.3)
+drops, height = draw_cells(SWITCHES[:12], y + 0.5)
+y, first_cmfb = capacitor_row(HELD[:4], drops, height + 0.3)
 drops, height = draw_cells(SWITCHES[12:], y + 0.5)
-capacitor_row(HELD, drops, height + 0.3)
+capacitor_row(HELD[4:], drops, height + 0.3)
 
 # met2 tracks, and met3 spines for nets in more than one channel
 spread, reach = {}, {}
@@ -525,18 +534,19 @@ for index, (tracks, drops, tabs) in enumerate(channels):
         reach[net].extend(x for x, other, _ in tabs if other == net)
 
 # Each spine takes the free slot nearest the middle of its net's drops, clear of the capacitor tabs and
-# of the Miller capacitors, which every spine from below to above them would cross.
+# of the Miller and first-stage CMFB capacitors, which a spine from below to above them would cross.
 width = top.bbox().right * layout.dbu
 slots = [1.0 + SPINE * index for index in range(int((width - 1.0) / SPINE) + 1)]
-blocked = [(x - 0.4, x + 1.0) for x, _, _ in channels[-1][2]] + [miller]
+blocked = [(x - 0.4, x + 1.0) for x, _, _ in channels[-1][2]] + [miller, first_cmfb]
 free = [slot for slot in slots if not any(low - 0.4 < slot < high + 0.4 for low, high in blocked)]
 spine = {}
-for net in sorted((net for net, where in spread.items() if len(where) > 1), key=lambda net: len(reach[net])):
+for net in sorted((net for net, where in spread.items() if len(where) > 1),
+                  key=lambda net: (net not in SIGNALS, len(reach[net]))):
     xs = sorted(reach[net])
     middle = xs[len(xs) // 2]
-    # The two sides of a pair never run side by side.
-    other = spine.get(partner(net))
-    slot = min((slot for slot in free if other is None or abs(slot - other) > 2 * SPINE),
+    # Signal spines keep a free slot between them.
+    taken = [spine[other] for other in spine if other in SIGNALS] if net in SIGNALS else []
+    slot = min((slot for slot in free if all(abs(slot - other) > 1.5 * SPINE for other in taken)),
                key=lambda slot: abs(slot - middle))
     free.remove(slot)
     spine[net] = slot
