@@ -489,41 +489,49 @@ def channel(drops, y, tabs=()):
     return tracks, y + 0.5 + TRACK * len(nets) + 0.4
 
 
-def capacitor_row(caps, drops, y):
-    """Capacitors above a channel, their plates brought down into it; returns the top and the x taken."""
+def capacitor_row(caps, drops, y, below=False):
+    """Capacitors next to a channel, their plates brought into it: above it, or below it if asked.
+
+    Returns the next free height and the x taken.
+    """
     tabs, places, x = [], [], 0.5
     for side, top_net, bottom_net in caps:
         places.append((x, side, top_net, bottom_net))
         tabs += [(x + 0.5, bottom_net, "m3"), (x + side - 1.2, top_net, "m4")]
         x += side + 2.0
-    tracks, cap_y = channel(drops, y, tabs)
+    height = max(side for side, _, _ in caps)
+    base = y + 0.2 if below else None
+    tracks, top_y = channel(drops, y + height + 1.4 if below else y, tabs)
+    base = base if below else top_y + 1.0
     for x, side, top_net, bottom_net in places:
-        plate3, plate4 = capacitor(top, x, cap_y + 1.0, side)
-        rect(top, M3, x + 0.25, tracks[bottom_net] - 0.2, x + 0.75, plate3[1] + 0.1)
+        plate3, plate4 = capacitor(top, x, base, side)
+        edge3, edge4 = (plate3[3] - 0.1, plate4[3] - 0.1) if below else (plate3[1] + 0.1, plate4[1] + 0.1)
+        rect(top, M3, x + 0.25, tracks[bottom_net] + (0.2 if below else -0.2), x + 0.75, edge3)
         via2_at(top, x + 0.5, tracks[bottom_net])
         tab = x + side - 1.2
-        rect(top, M4, tab - 0.25, tracks[top_net] - 0.2, tab + 0.25, plate4[1] + 0.1)
+        rect(top, M4, tab - 0.25, tracks[top_net] + (0.2 if below else -0.2), tab + 0.25, edge4)
         rect(top, M3, tab - 0.25, tracks[top_net] - 0.2, tab + 0.75, tracks[top_net] + 0.2)
         square(top, VIA3, tab, tracks[top_net], 0.2)
         via2_at(top, tab + 0.5, tracks[top_net])
     # Other met3 keeps 1.2 um from a bottom plate.
-    return cap_y + 1.0 + max(side for side, _, _ in caps) + 0.5, (-1.5, x + side + 1.7)
+    return (top_y if below else base + height + 0.5), (-1.5, x + side + 1.7)
 
 
-# From the bias sources up to the output stage, whose Miller capacitors sit right above it; then the
-# CMFB gates, and each CMFB network's switches under its own capacitors, so the two networks stay apart.
-y = 0.0
+# The first-stage CMFB capacitors and switches sit below the bias sources, next to the sinks that they
+# drive; above them the input pair, the cascodes and the output stage, whose Miller capacitors sit right
+# above it; then the output CMFB switches under their capacitors, and the CMFB gates on top.
+y, _ = capacitor_row(HELD[:4], [], 0.0, below=True)
+drops, height = draw_cells(SWITCHES[:12], y + 0.5)
+tracks, y = channel(drops, height + 0.3)
 for builders in (BIAS_ROW, INPUT_ROW, CASCODE_ROW):
     drops, height = draw_row(builders, y)
     tracks, y = channel(drops, height + 0.8)
 drops, height = draw_row(OUTPUT_ROW, y)
 y, miller = capacitor_row(MILLER, drops, height + 0.8)
-drops, height = draw_cells(LOGIC, y + 0.5)
-tracks, y = channel(drops, height + 0.3)
-drops, height = draw_cells(SWITCHES[:12], y + 0.5)
-y, first_cmfb = capacitor_row(HELD[:4], drops, height + 0.3)
 drops, height = draw_cells(SWITCHES[12:], y + 0.5)
-capacitor_row(HELD[4:], drops, height + 0.3)
+y, output_cmfb = capacitor_row(HELD[4:], drops, height + 0.3)
+drops, height = draw_cells(LOGIC, y + 0.5)
+channel(drops, height + 0.3)
 
 # met2 tracks, and met3 spines for nets in more than one channel
 spread, reach = {}, {}
@@ -534,10 +542,10 @@ for index, (tracks, drops, tabs) in enumerate(channels):
         reach[net].extend(x for x, other, _ in tabs if other == net)
 
 # Each spine takes the free slot nearest the middle of its net's drops, clear of the capacitor tabs and
-# of the Miller and first-stage CMFB capacitors, which a spine from below to above them would cross.
+# of the Miller and output CMFB capacitors, which a spine from below to above them would cross.
 width = top.bbox().right * layout.dbu
 slots = [1.0 + SPINE * index for index in range(int((width - 1.0) / SPINE) + 1)]
-blocked = [(x - 0.4, x + 1.0) for x, _, _ in channels[-1][2]] + [miller, first_cmfb]
+blocked = [(x - 0.4, x + 1.0) for x, _, _ in channels[0][2]] + [miller, output_cmfb]
 free = [slot for slot in slots if not any(low - 0.4 < slot < high + 0.4 for low, high in blocked)]
 spine = {}
 for net in sorted((net for net, where in spread.items() if len(where) > 1),
