@@ -53,6 +53,14 @@ starts about 7.5 minutes in, and its ss_hot run, the longest at 37.7 minutes, en
 minutes. The bench limit is 90 minutes for both whole-converter benches, about two and a half times their longest
 run.
 
+ota1 layout
+-----------
+
+``make layout`` draws ota1 in 0.8 s. Measured one check at a time with ``signoff run signoff/ota1.toml --only``
+(2026-12-21 at 18:16), the DRC took 15.7 s of CPU (KLayout deck and Magic's full rules), LVS 3.9 s and the
+extraction 3.9 s. The whole ``signoff run signoff/ota1.toml`` at 18:14, with ``ota1_loop`` at the four corners and
+the planted layout fault, took 24 s of wall time and 65 s of CPU.
+
 Per cycle at tt
 ---------------
 
