@@ -120,8 +120,9 @@ The converter's benches that reach ota1 were run on the extracted ota1 from ``si
      - same
    * - cmfb, common-mode error after an upset
      - 10 mV
-     - 7.17 (tt), 8.69 (ff_hot) mV; the schematic gave 6.66 and 7.89
-     - ``signoff sim signoff/birpipe.toml cmfb --corner tt``, 2026-12-21 at 18:16; ff_hot at 18:20
+     - 7.17 (tt), 6.35 (ss_cold), 5.93 (ss_hot), 8.69 (ff_hot) mV; the schematic gave 6.66, 5.90, 5.42 and 7.89
+     - ``signoff sim signoff/birpipe.toml cmfb --corner C``, 2026-12-21: tt at 18:16, ff_hot at 18:20, ss_hot at
+       18:27, ss_cold at 18:37
 
 The schematic gave 64.5 degrees for the output loop at ss_cold, so the layout costs that loop 4 degrees there.
 The crossover at ss_hot, 37.6 MHz, is below the plan's budget of 40 MHz. Settling was run at tt only, and
