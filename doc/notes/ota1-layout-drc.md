@@ -1,7 +1,7 @@
 # First ota1 layout: five rule violations
 
 The first GDS from `layout/ota1.py` failed the KLayout deck on three rules and Magic's full rules on three
-(`signoff run signoff/ota1.toml --only drc,lvs`, 2026-12-21 at 17:25). Each had one cause in the script.
+(`signoff run signoff/ota1.toml --only drc,lvs`, 2026-12-21 at about 17:25). Each had one cause in the script.
 
 | Rule | Where | Cause | Fix |
 |---|---|---|---|

@@ -1,6 +1,6 @@
 # Input pair well tied to VDD
 
-The first LVS run of the ota1 layout (2026-12-21 at 17:26) found the two input devices' bodies on VDD, with TAIL left
+The first LVS run of the ota1 layout (2026-12-21 at about 17:26) found the two input devices' bodies on VDD, with TAIL left
 short of two body terminals. The schematic ties the pair's bodies to its sources (TAIL), which keeps the threshold
 from rising with the input common mode, but the guard-ring helper tied every n-tap ring to VDD.
 
