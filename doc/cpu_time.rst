@@ -72,6 +72,14 @@ The sampled benches run three samples at each of the four corners, 12 runs a ben
      - 2 to 3
      - 0.5
 
+ota1 layout
+-----------
+
+``make layout`` draws ota1 in 0.8 s. Measured one check at a time with ``signoff run signoff/ota1.toml --only``
+(2026-12-21 at 18:16), the DRC took 15.7 s of CPU (KLayout deck and Magic's full rules), LVS 3.9 s and the
+extraction 3.9 s. The whole ``signoff run signoff/ota1.toml`` at 18:14, with ``ota1_loop`` at the four corners and
+the planted layout fault, took 24 s of wall time and 65 s of CPU.
+
 Per cycle at tt
 ---------------
 
