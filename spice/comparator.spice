@@ -38,11 +38,12 @@ XMRDR DR CLK VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1
 
 * OUTPUT INVERTERS
 * The SR latch loads OL and OR differently in each state, which gave 5 mV of hysteresis.
-* Equal inverters isolate it.
-XINVL OL SET VDD VSS inv
-XINVR OR RESET VDD VSS inv
+* Equal inverters isolate it. Output gates have high-threshold PMOS, because in power-down both
+* inverters and one NOR hold a PMOS off, and at ff and 85 C that leaked 0.13 uA a comparator.
+XINVL OL SET VDD VSS inv_hvt
+XINVR OR RESET VDD VSS inv_hvt
 
 * SR LATCH
-XLATQ RESET QB Q VDD VSS nor2_0p84
-XLATQB SET Q QB VDD VSS nor2_0p84
+XLATQ RESET QB Q VDD VSS nor2_hvt_0p84
+XLATQB SET Q QB VDD VSS nor2_hvt_0p84
 .ends comparator

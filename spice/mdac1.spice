@@ -3,10 +3,12 @@
 + CAL_VCM0 CAL_VCM1 CAL_VCM2 CAL_VCM3 CAL_VCM4 CAL_VCM5 CAL_VCM6 CAL_VCM7
 
 * PHASE DECODE
-XCALB CAL_EN CAL_ENB VDD VSS inv
-XCALP1 CAL_EN P1 CALP1B VDD VSS nand2
-XINEN P1B CAL_EN INEN VDD VSS nor2
-XINENB INEN INENB VDD VSS inv
+* Every logic gate here has high-threshold PMOS, because in power-down the gates hold their
+* state and a minimum-length PMOS leaks about 35 nA/um at ff and 85 C.
+XCALB CAL_EN CAL_ENB VDD VSS inv_hvt
+XCALP1 CAL_EN P1 CALP1B VDD VSS nand2_hvt
+XINEN P1B CAL_EN INEN VDD VSS nor2_hvt
+XINENB INEN INENB VDD VSS inv_hvt
 
 * BOOTSTRAPPED INPUT SWITCH GATES
 XBOOTP VDD VSS INP INEN INENB GINP mdac1_boot
@@ -61,22 +63,22 @@ CWG G VSS 10f $ wire to eight switch gates
 
 .subckt mdac1_unit VDD VSS SUMP SUMN INP INN GINP GINN VREFP VREFN VCM Q CT CAL_EN CAL_ENB CALP1B P2D CAL_VCM
 * LEVEL SELECT
-XM1 CAL_EN CT N1 VDD VSS nand2
-XM2 CAL_ENB Q N2 VDD VSS nand2
-XM3 N1 N2 T VDD VSS nand2
-XTB T TB VDD VSS inv
+XM1 CAL_EN CT N1 VDD VSS nand2_hvt
+XM2 CAL_ENB Q N2 VDD VSS nand2_hvt
+XM3 N1 N2 T VDD VSS nand2_hvt
+XTB T TB VDD VSS inv_hvt
 
 * PHASE
 * H: calibration sampling onto the level's reference; GB: reference switches off.
-XH CALP1B CAL_VCM H VDD VSS nor2
-XG P2D H GB VDD VSS nor2
-XGI GB G VDD VSS inv
-XRPB G T RPB VDD VSS nand2
-XRP RPB RP VDD VSS inv
-XRNB G TB RNB VDD VSS nand2
-XRN RNB RN VDD VSS inv
-XVB CAL_VCM CAL_VCMB VDD VSS inv
-XV CALP1B CAL_VCMB VS VDD VSS nor2
+XH CALP1B CAL_VCM H VDD VSS nor2_hvt
+XG P2D H GB VDD VSS nor2_hvt
+XGI GB G VDD VSS inv_hvt
+XRPB G T RPB VDD VSS nand2_hvt
+XRP RPB RP VDD VSS inv_hvt
+XRNB G TB RNB VDD VSS nand2_hvt
+XRN RNB RN VDD VSS inv_hvt
+XVB CAL_VCM CAL_VCMB VDD VSS inv_hvt
+XV CALP1B CAL_VCMB VS VDD VSS nor2_hvt
 
 * CAPACITORS
 XCP SUMP BP sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 $ 50 fF, kT/C and matching

@@ -2,7 +2,9 @@
 + Q1 Q2 Q3 Q4 Q5 Q6 QB1 QB2 QB3 QB4 QB5 QB6
 
 * PHASE DECODE
-XPADB PAD PADB VDD VSS inv
+* Every logic gate here has high-threshold PMOS, because in power-down the gates hold their
+* state and a minimum-length PMOS leaks about 35 nA/um at ff and 85 C.
+XPADB PAD PADB VDD VSS inv_hvt
 
 * FIXED UNITS
 * Unit 1 always takes VREFP and unit 8 always VREFN in amplification.
@@ -37,10 +39,10 @@ CWON OUTN VSS 10f
 .ends mdac2
 
 .subckt mdac2_unit VDD VSS SUMP SUMN INP INN PS PSB VREFP VREFN PAD Q QB
-XRPB Q PAD RPB VDD VSS nand2
-XRP RPB RP VDD VSS inv
-XRNB QB PAD RNB VDD VSS nand2
-XRN RNB RN VDD VSS inv
+XRPB Q PAD RPB VDD VSS nand2_hvt
+XRP RPB RP VDD VSS inv_hvt
+XRNB QB PAD RNB VDD VSS nand2_hvt
+XRN RNB RN VDD VSS inv_hvt
 XC VDD VSS SUMP SUMN INP INN PS PSB VREFP VREFN RPB RP RN RNB mdac2_cell
 .ends mdac2_unit
 
