@@ -43,6 +43,12 @@ list, a fresh clone with an empty HOME) ended in SIGNOFF OPEN with every figure 
 2,425 s of wall time and 276.5 minutes of CPU time, within the 60-minute budget; its longest runs were
 ``cal_ramp`` at ss_hot (34.2 minutes) and ``wake`` at ss_hot (33.0 minutes).
 
+High-threshold PMOS in the clock generator, comparators and MDAC logic (``doc/notes/powerdown-leakage.md``)
+made ``wake`` slower: 36.6 CPU minutes at ff_hot and 39.5 at ss_hot in ``signoff sim`` runs of 2026-12-21 at
+17:26 and 17:49, two at once, against 23.9 and 28.8 in the runs that ended at 13:00 and 13:15 before the change.
+The Newton iterations stayed within 2% (110,708 against 108,716 at ff_hot), but the matrix load time per
+iteration rose 1.4 to 1.5 times. We have not found why. ``cal_ramp`` has the same cells and has not been rerun.
+
 Every other bench took under half a minute a run (``input_switch`` 25 s, ``bias_startup`` 4 to 6 s, both loop
 benches 1 to 2 s, ``logic`` and ``reset`` under 1 s). ``comparator``, ``ladder`` and ``clockgen`` have no row, so
 ``signoff run`` does not start them. The four ``settling`` runs start first and hold four cores, so ``cal_ramp``

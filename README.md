@@ -37,8 +37,8 @@ named beside it; `signoff sim signoff/birpipe.toml BENCH --corner C` repeats one
 | convert_typical: calibration, then a 12-point ramp, worst distance from the best-fit line | 1 LSB | 0.86 LSB (tt), ramp gain 515 LSB/V, over-range code 1023 | CI run of 2026-12-21 at 13:25, `cal_ramp` |
 | convert_corners: the same at every corner | 1.5 LSB | 0.86 (tt), 0.78 (ss_cold), 0.78 (ss_hot), 0.96 (ff_hot) LSB; the over-range point gives 1022 at ss_cold and ss_hot | same |
 | active_power: VDD and reference pins over the ramp | 12 mW | 3.73 mW (tt) | same |
-| wake: release to a code within 2 LSB of the pre-sleep code | 2 us | 1.68 us at tt, ss_cold, ss_hot and ff_hot | CI run of 2026-12-21 at 13:25, `wake` |
-| powerdown_current: VDD and reference pins, last 0.5 us of power-down | 10 uA | 21.6 uA (ff_hot, missed; leakage, see `doc/notes/powerdown-leakage.md`); 0.71 (tt), 0.56 (ss_cold), 0.85 (ss_hot) uA | same |
+| wake: release to a code within 2 LSB of the pre-sleep code | 2 us | 1.68 us at tt, ss_cold, ss_hot and ff_hot; 1.68 us at ff_hot and ss_hot again with high-threshold PMOS | CI run of 2026-12-21 at 13:25, `wake`; `signoff sim` of 17:26 (ff_hot) and 17:49 (ss_hot) |
+| powerdown_current: VDD and reference pins, last 0.5 us of power-down | 10 uA | 3.44 uA (ff_hot) and 0.67 uA (ss_hot) with high-threshold PMOS (`doc/notes/powerdown-leakage.md`); 0.71 (tt) and 0.56 (ss_cold) uA before that change | `signoff sim` of 2026-12-21 at 17:26 and 17:49, `wake`; CI run at 13:25 for tt and ss_cold |
 | model_agreement, sndr, sfdr | | no model yet | |
 
 The run at 13:25 ended in SIGNOFF FAIL for one reason only: convert_corners still stood on the pending list,
