@@ -75,5 +75,13 @@ Whole converter, `signoff sim wake`:
 | ff_hot | 3.44 (21.56 before) | 1.68 | 17:26 to 18:03, 36.6 CPU minutes |
 | ss_hot | 0.67 (0.85 before) | 1.68 | 17:49 to 18:29, 39.5 CPU minutes |
 
+The settling bench at ss_hot (`signoff sim`, 2026-12-21 at 18:34, 6.7 CPU minutes) gave 0.106 mV, against
+0.057 mV in the CI run at 13:25, still under a ninth of the 1 mV limit. The MDAC logic causes it. A copy with the
+standard gates back in mdac1 and mdac2 and everything else unchanged gave 0.023 mV (18:42), and its settled
+residue lay 0.30 mV lower (0.98636 against 0.98666 V). The high-threshold gates therefore move the settled
+residue as well as its tail, by a path not yet found. Standard gates there would add back about 3.5 uA at ff_hot.
+Which MDAC gates can keep high-threshold PMOS without moving the residue is still open, and `cal_ramp` has not
+been run with this change.
+
 Each run gave the same 22 valid codes (601) before the sleep and after the wake as before the change. In
 power-down at ff_hot the strobes now rest at 17 nV instead of 57 uV in the clockgen bench.
