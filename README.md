@@ -25,7 +25,7 @@ named beside it; `signoff sim signoff/birpipe.toml BENCH --corner C` repeats one
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
-| settling: stage-1 residue error 45 ns into amplification | 1 mV | 0.015 (tt), 0.019 (ss_cold), 0.057 (ss_hot), 0.012 (ff_hot) mV | CI run of 2026-12-21 at 13:25, `settling` |
+| settling: stage-1 residue error 45 ns into amplification | 1 mV | 0.015 (tt), 0.019 (ss_cold), 0.057 (ss_hot), 0.012 (ff_hot) mV; 0.106 mV at ss_hot with high-threshold PMOS | CI run of 2026-12-21 at 13:25, `settling`; `signoff sim` of 18:34 (ss_hot) |
 | phase_margin: ota1 at beta 0.19 | 55 deg | 80.3 (tt), 83.3 (ss_cold), 81.8 (ss_hot), 79.6 (ff_hot) deg | CI run of 2026-12-21 at 13:25, `ota1_loop` |
 | ota1 crossover at beta 0.19 (budget 50 MHz at tt, 40 at ss_hot) | | 54.3 (tt), 57.1 (ss_cold), 44.2 (ss_hot), 51.4 (ff_hot) MHz | same |
 | ota1 phase margin at beta 1, for information | | 60.3 (tt), 65.4 (ss_cold), 64.1 (ss_hot), 54.1 (ff_hot) deg | same |
