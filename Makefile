@@ -49,9 +49,11 @@ CROSSING_CORNERS = ss_cold_low,ff_hot_low_supply,ff_hot_high,tt_cold,tt_hot
 
 .PHONY: crossings
 
-crossings: rtl
+crossings: rtl layout
 	mkdir -p build
-	echo "started $$(date -u '+%Y-%m-%d %H:%M UTC')" > build/crossings.log
+	echo "started $$(date -u '+%Y-%m-%d %H:%M UTC') at commit $$(git rev-parse --short HEAD)" > build/crossings.log
+	@status=0; \
 	signoff sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) -j 4 \
-	  --out build/crossings >> build/crossings.log 2>&1
-	python3 crossings/report.py build/crossings build/crossings.log > doc/crossings.rst
+	  --out build/crossings >> build/crossings.log 2>&1 || status=1; \
+	python3 crossings/report.py build/crossings build/crossings.log > doc/crossings.rst || status=1; \
+	exit $$status

@@ -2,9 +2,7 @@
 """Writes doc/crossings.rst from a `make crossings` run folder and its log."""
 import csv
 import re
-import subprocess
 import sys
-from datetime import datetime, timezone
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -38,11 +36,12 @@ def main(folder, log):
     rows = list(csv.DictReader(open(folder / "spec" / "values.csv")))
     text = log.read_text(errors="replace")
     bounds = limits()
-    commit = subprocess.run(["git", "-C", str(ROOT), "rev-parse", "--short", "HEAD"],
-                            capture_output=True, text=True).stdout.strip() or "unknown"
-    started = re.search(r"(?m)^started (.+)$", text)
-    when = started.group(1) if started else datetime.fromtimestamp(log.stat().st_mtime, timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
-    failures = [line for line in text.splitlines() if re.search(r"exited with|error|timed out", line, re.I)]
+    started = re.search(r"(?m)^started (.+) at commit (\w+)$", text)
+    if not started:
+        raise ValueError(f"{log} does not say when and at which commit the run started")
+    when, commit = started.groups()
+    failures = [line for line in text.splitlines()
+                if re.search(r"exited with|timed out|not measured|gave no value|^error", line, re.I)]
     unjudged = [line for line in text.splitlines()
                 if re.match(rf"({'|'.join(UNJUDGED)}) \S+: ", line)]
 
@@ -67,7 +66,7 @@ def main(folder, log):
     if unjudged:
         out += ["", "Benches with no row, as printed:", ""] + [f"- ``{line.strip()}``" for line in unjudged]
     if failures:
-        out += ["", "Runs that failed:", ""] + [f"- ``{line.strip()}``" for line in failures]
+        out += ["", "Runs that failed or gave no figure, each a miss:", ""] + [f"- ``{line.strip()}``" for line in failures]
     else:
         out += ["", "Every run finished."]
     print("\n".join(out))
