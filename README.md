@@ -52,7 +52,7 @@ The rows not yet met or not yet built are listed in `signoff/pending`, which CI 
 The project needs `signoff`, the sign-off command installed on the design machines. Only its verdict
 SIGNOFF PASS counts as signed off; SIGNOFF OPEN means that everything still failing is on the pending list. It
 also needs ngspice 45 with d_cosim and ivlng, Icarus Verilog 13, the SKY130 kit under `$PDK_ROOT`, and Python 3
-with numpy and pytest.
+with numpy and pytest, and the klayout Python module, which draws ota1.
 
 Set up (Python packages and the logic for d_cosim), then run the tests and every sign-off configuration:
 
@@ -61,8 +61,11 @@ python3 -m pip install pytest numpy && make rtl
 make test
 ```
 
-`make test` runs pytest and then `signoff run` on every configuration in `signoff/`. The whole-converter benches
-take most of its time (see `doc/cpu_time.rst`).
+`make test` runs pytest, draws ota1 (`make layout`), and then runs `signoff run` on every configuration in
+`signoff/`: `birpipe.toml` for the converter and `ota1.toml` for the drawn stage-1 amplifier (DRC, LVS and its
+phase margin on the extracted netlist). The whole-converter benches take most of its time (see
+`doc/cpu_time.rst`). `make crossings` runs the blocks' short benches at five corners between the sign-off corners,
+outside CI, and writes `doc/crossings.rst`.
 
 ## Layout of the repository
 
@@ -72,5 +75,7 @@ take most of its time (see `doc/cpu_time.rst`).
 | benches/ | ngspice decks, their post scripts and the command benches |
 | rtl/ | the digital block, its Icarus testbench and the d_cosim wrapper |
 | signoff/ | the sign-off configuration, the locked limits it includes, and the pending list |
-| tests/ | pytest |
+| layout/ | the klayout.db script that draws ota1 |
+| crossings/ | the crossing corners and the report of `make crossings` |
+| tests/ | pytest, planted faults (`tests/faults/`) and the project's own test inputs (`tests/cases/`) |
 | doc/ | datasheet, design review, CPU time, design notes |
