@@ -60,7 +60,9 @@ CSUMN yn 0 10f
 .include ../spice/inv.spice
 .include ../spice/nand2.spice
 .include ../spice/nor2.spice
-.include ../spice/nor2_0p84.spice
+.include ../spice/inv_hvt.spice
+.include ../spice/nand2_hvt.spice
+.include ../spice/nor2_hvt_0p84.spice
 .include ../spice/tgate_lvt.spice
 .include ../spice/tgate_lvt_0p5.spice
 .include ../spice/tgate_lvt_1.spice
