@@ -86,6 +86,36 @@ ota1 layout
 extraction 3.9 s. The whole ``signoff run signoff/ota1.toml`` at 18:14, with ``ota1_loop`` at the four corners and
 the planted layout fault, took 24 s of wall time and 65 s of CPU.
 
+The CI run of 2026-12-21 at 19:07 (commit 8a35474, a fresh clone with an empty HOME) is the first with every
+bench of this issue: the extracted ota1, the high-threshold gates, the larger comparators, the sampled benches
+(three samples at each corner), ``cmfb``, ``cm_loop``, ``input_switch`` at every corner, the under-range point and
+the planted faults. It took 2,846 s of wall time and 361 minutes of CPU time. The whole-converter runs took these
+minutes of elapsed time each, read from ngspice's own totals:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - ``wake``
+     - 34.1
+     - 39.3
+     - 34.4
+     - 33.1
+   * - ``cal_ramp``
+     - 35.7
+     - 38.3
+     - 35.6
+     - 35.8
+
+``settling`` held four cores for its first 8 minutes, so ``cal_ramp`` started then and ended the sign-off at
+about 47 minutes, with the short benches filling the cores that the ``wake`` runs freed after 35 to 40 minutes.
+Against the run of 13:25 the CI's CPU time grew by 57 minutes, of which the sampled benches and ``cmfb`` take
+about 20; the rest is the slower whole-converter runs with the high-threshold gates and the extracted ota1.
+
 Per cycle at tt
 ---------------
 

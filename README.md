@@ -20,30 +20,37 @@ loop rather than for unity gain.
 
 ## Results
 
-Every figure below is from the schematic with estimated wire loads (no layout yet). The run that made each is
-named beside it; `signoff sim signoff/birpipe.toml BENCH --corner C` repeats one.
+Every figure below is from the CI run of 2026-12-21 at 19:07 (commit 8a35474, a fresh clone with an empty HOME,
+SIGNOFF OPEN for birpipe), unless the row names another run. ota1 is simulated from its extracted layout
+(capacitance only) wherever it appears; every other block is simulated from its schematic with estimated wire
+loads. `signoff sim signoff/birpipe.toml BENCH --corner C` repeats one figure.
 
-| Row | Limit | Figure | Run |
+| Row | Limit | Figure (tt, ss_cold, ss_hot, ff_hot unless named) | Netlist |
 |---|---|---|---|
-| settling: stage-1 residue error 45 ns into amplification | 1 mV | 0.015 (tt), 0.019 (ss_cold), 0.057 (ss_hot), 0.012 (ff_hot) mV; 0.106 mV at ss_hot with high-threshold PMOS | CI run of 2026-12-21 at 13:25, `settling`; `signoff sim` of 18:34 (ss_hot) |
-| phase_margin: ota1 at beta 0.19 | 55 deg | 80.3 (tt), 83.3 (ss_cold), 81.8 (ss_hot), 79.6 (ff_hot) deg | CI run of 2026-12-21 at 13:25, `ota1_loop` |
-| ota1 crossover at beta 0.19 (budget 50 MHz at tt, 40 at ss_hot) | | 54.3 (tt), 57.1 (ss_cold), 44.2 (ss_hot), 51.4 (ff_hot) MHz | same |
-| ota1 phase margin at beta 1, for information | | 60.3 (tt), 65.4 (ss_cold), 64.1 (ss_hot), 54.1 (ff_hot) deg | same |
-| phase_margin_back: ota2 at beta 0.18 | 55 deg | 77.2 (tt), 78.4 (ss_cold), 78.1 (ss_hot), 77.3 (ff_hot) deg | CI run of 2026-12-21 at 13:25, `ota2_loop` |
-| input_switch (own row): stage-1 input switch, 0.4 to 1.4 V | 200 Ohm | 100.8 Ohm (ss_cold) | CI run of 2026-12-21 at 13:25, `input_switch` |
-| bias_startup: bias cell within 2% of its working state | 500 ns | 69.9 (tt), 80.8 (ss_cold), 93.9 (ss_hot), 67.8 (ff_hot) ns; working state 20.6, 19.4, 17.8 and 21.9 uA | CI run of 2026-12-21 at 13:25, `bias_startup` |
-| reset: unknown outputs after reset in Icarus | 0 | 0 | CI run of 2026-12-21 at 13:25, `reset` |
-| logic_cases (own row): failures of the Icarus logic bench | 0 | 0 | CI run of 2026-12-21 at 13:25, `logic` |
-| convert_typical: calibration, then a 12-point ramp, worst distance from the best-fit line | 1 LSB | 0.86 LSB (tt), ramp gain 515 LSB/V, over-range code 1023 | CI run of 2026-12-21 at 13:25, `cal_ramp` |
-| convert_corners: the same at every corner | 1.5 LSB | 0.86 (tt), 0.78 (ss_cold), 0.78 (ss_hot), 0.96 (ff_hot) LSB; the over-range point gave 1022 at ss_cold and ss_hot before the end clamp | same |
-| overrange_code, underrange_code (own rows): code for +1.063 V and -1.063 V after calibration | 1023, 0 | 1023 and 0 (ss_hot; ramp unchanged at 0.78 LSB, 511 LSB/V); run before the bridges took their levels from the supply; the other corners not yet run with the end clamp | signoff sim of 2026-12-21 at 16:21, `cal_ramp --corner ss_hot` |
-| active_power: VDD and reference pins over the ramp | 12 mW | 3.73 mW (tt) | same |
-| wake: release to a code within 2 LSB of the pre-sleep code | 2 us | 1.68 us at tt, ss_cold, ss_hot and ff_hot; 1.68 us at ff_hot and ss_hot again with high-threshold PMOS | CI run of 2026-12-21 at 13:25, `wake`; `signoff sim` of 17:26 (ff_hot) and 17:49 (ss_hot) |
-| powerdown_current: VDD and reference pins, last 0.5 us of power-down | 10 uA | 3.44 uA (ff_hot) and 0.67 uA (ss_hot) with high-threshold PMOS (`doc/notes/powerdown-leakage.md`); 0.71 (tt) and 0.56 (ss_cold) uA before that change | `signoff sim` of 2026-12-21 at 17:26 and 17:49, `wake`; CI run at 13:25 for tt and ss_cold |
+| settling: stage-1 residue error 45 ns into amplification | 1 mV | 0.032, 0.0091, 0.137, 0.0085 mV | ota1 extracted |
+| phase_margin: ota1 at beta 0.19, real next stage, bias cell | 55 deg | 74.9, 78.6, 76.1, 73.9 deg; crossover 49.6, 50.4, 37.2, 48.9 MHz | ota1 extracted |
+| phase_margin_back: ota2 at its MDAC's beta, real next stage | 55 deg | 71.7, 74.9, 72.8, 70.9 deg | schematic |
+| cm_loop_first, cm_loop_out (own rows): ota1's common-mode loops | 55 deg | first stage 91.4, 71.8, 81.9, 97.0; output 87.7, 62.5, 74.6, 94.8 deg | ota1 extracted |
+| cm_loop_back_first, cm_loop_back_out (own rows): ota2's common-mode loops | 55 deg | first stage 95.6, 78.2, 87.6, 100.6; output 99.0, 78.5, 89.0, 103.6 deg | schematic |
+| cmfb: common-mode error of both stages, ten cycles after a 300 mV upset | 10 mV | 7.17, 6.36, 5.92, 8.69 mV | ota1 extracted |
+| input_switch (own row): stage-1 input switch, 0.4 to 1.4 V, 200 Ohm source | 200 Ohm | 92.3, 100.7, 135.4, 87.6 Ohm | schematic |
+| comparator_offset (own row, 3 samples a corner): rms offset of the 27 comparators | 10 mV | 5.7 to 7.1 mV | schematic |
+| comparator_offset_worst (own row): largest single offset | 125 mV | 10.6 to 15.0 mV | schematic |
+| ota1_offset (own row, 3 samples a corner): largest of ten ota1 offsets | 72 mV | 8.1 to 19.4 mV | ota1 extracted |
+| bias_startup: bias cell within 2% of its working state | 500 ns | 69.9, 80.8, 93.9, 67.8 ns | schematic |
+| convert_typical, convert_corners: calibration, then a 12-point ramp, worst distance from the best-fit line | 1 LSB (tt), 1.5 LSB | 0.82, 0.82, 0.82, 0.79 LSB; gain 512.6 LSB/V at tt | ota1 extracted |
+| overrange_code, underrange_code (own rows): +1.063 V and -1.063 V | 1023, 0 | 1023 and 0 at every corner | ota1 extracted |
+| active_power: VDD and reference pins over the ramp | 12 mW | 3.82 mW (tt); the logic's estimate of 0.15 to 0.22 mW is in the datasheet | ota1 extracted |
+| wake: release to a code within 2 LSB of the pre-sleep code | 2 us | 1.68 us at every corner | ota1 extracted |
+| powerdown_current: VDD and reference pins, last 0.5 us of power-down | 10 uA | 3.45 uA (ff_hot); 0.67, 0.62, 0.67 uA at the other corners | ota1 extracted |
+| reset, logic_cases: Icarus benches | 0 | 0 and 0 | RTL |
+| ota1 (signoff/ota1.toml): DRC, LVS, phase margin extracted | 0 errors, match, 55 deg | DRC clean, LVS match, 74.9, 78.6, 76.1, 73.9 deg; 91.75 x 171.25 um | layout |
 | model_agreement, sndr, sfdr | | no model yet | |
 
-The run at 13:25 ended in SIGNOFF FAIL for one reason only: convert_corners still stood on the pending list,
-although it was met at every corner. The row has been taken off the list since.
+In that run `signoff/ota1.toml` failed only because its loop deck did not include the high-threshold gate cells
+that the next stage had taken since; with them it ends in SIGNOFF PASS (`signoff run signoff/ota1.toml` of
+2026-12-21 at 19:55, with the same phase margins). The crossings outside the sign-off corners are in
+`doc/crossings.rst`.
 
 The rows not yet met or not yet built are listed in `signoff/pending`, which CI prints.
 
