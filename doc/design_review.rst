@@ -45,8 +45,7 @@ each finding, its fix, and the test or run that covers it. "Pending" names the r
      - risks SFDR
      - Bootstrapped input switch, eight units of 1.5 um, 200 Ohm or less across 0.4 to 1.4 V, and no DC path from
        the input (the first bootstrap drew 100 uA, see the design notes).
-     - Own row ``input_switch`` at ss_cold (100.8 Ohm, run ``signoff sim signoff/birpipe.toml input_switch
-       --corner ss_cold``). The model's tracking term is pending with the model.
+     - Own row ``input_switch`` at every corner (see C3). The model's tracking term is pending with the model.
    * - R6
      - CODE = round(... - 1.5) leaves 400 empty codes and disagrees with the model on ties.
      - risks SNDR
@@ -125,7 +124,8 @@ each finding, its fix, and the test or run that covers it. "Pending" names the r
      - risks settling
      - Both loop benches now load the amplifier with a stage 2 in its sampling phase (array through the input
        switches, six comparators with their input filters, amplifier in reset) and bias it from the bias cell.
-       ota1: 75.2 to 78.8 degrees, crossover 40.0 MHz at ss_hot; ota2: 69.8 to 73.0 degrees.
+       In the CI run of 2026-12-21 at 19:07, with ota1 extracted: ota1 73.9 to 78.6 degrees, crossover 37.2 MHz
+       at ss_hot, below the plan's 40 MHz, with settling still at 0.137 mV there; ota2 70.9 to 74.9 degrees.
      - ``ota1_loop`` and ``ota2_loop`` at every corner (rows phase_margin and phase_margin_back); settling at ss_hot
        covers the crossover.
    * - C3
