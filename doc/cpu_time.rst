@@ -87,7 +87,7 @@ extraction 3.9 s. The whole ``signoff run signoff/ota1.toml`` at 18:14, with ``o
 the planted layout fault, took 24 s of wall time and 65 s of CPU.
 
 The CI run of 2026-12-21 at 19:07 (commit 8a35474, a fresh clone with an empty HOME) is the first with every
-bench of this issue: the extracted ota1, the high-threshold gates, the larger comparators, the sampled benches
+bench added after the run of 14:15: the extracted ota1, the high-threshold gates, the larger comparators, the sampled benches
 (three samples at each corner), ``cmfb``, ``cm_loop``, ``input_switch`` at every corner, the under-range point and
 the planted faults. It took 2,846 s of wall time and 361 minutes of CPU time. The whole-converter runs took these
 minutes of elapsed time each, read from ngspice's own totals:
@@ -156,7 +156,9 @@ Per cycle at tt
      - 4.2
 
 The target of 25 s a cycle at tt is met with five simulations on the eight cores, and missed by 7 s a cycle for
-``cal_ramp`` with all eight busy, which is how CI runs it.
+``cal_ramp`` with all eight busy, which is how CI runs it. In the CI run of 19:07, with the high-threshold gates
+and the extracted ota1, ``cal_ramp`` at tt took 2,144 s for 62.5 cycles, 34 s a cycle, so the target is missed by
+9 s a cycle under CI load.
 
 What changed
 ------------
