@@ -29,10 +29,10 @@ CLN OUTN 0 300f
 .tran 0.1n 245n
 .control
 set num_threads=1
-save v(inp) v(xdut.xu2.xp.bp) @m.xdut.xu2.xp.xminp.msky130_fd_pr__nfet_01v8[id]
+save v(inp) v(xdut.xu2.bp) @m.xdut.xu2.xp.xminp.msky130_fd_pr__nfet_01v8[id]
 run
 let unit_current = @m.xdut.xu2.xp.xminp.msky130_fd_pr__nfet_01v8[id]
-let unit_ohm = abs(v(xdut.xu2.xp.bp) - v(inp)) / (abs(unit_current) + 1e-12)
+let unit_ohm = abs(v(xdut.xu2.bp) - v(inp)) / (abs(unit_current) + 1e-12)
 meas tran unit_ohm_worst max unit_ohm from=220.5n to=229.5n
 meas tran unit_current_least min unit_current from=220.5n to=229.5n
 meas tran unit_ohm_best min unit_ohm from=220.5n to=229.5n

@@ -49,9 +49,9 @@ BHN 0 sumn i = 1e-3*v(hold)*(v(vcmi) - v(sumn))
 
 .control
 set num_threads=1
-save inp xdut.xu2.xp.bp @m.xdut.xu2.xp.xminp.msky130_fd_pr__nfet_01v8[id]
+save inp xdut.xu2.bp @m.xdut.xu2.xp.xminp.msky130_fd_pr__nfet_01v8[id]
 tran 0.1n 18n 0 1n
-let unit_ohm = (v(inp) - v(xdut.xu2.xp.bp))/@m.xdut.xu2.xp.xminp.msky130_fd_pr__nfet_01v8[id]
+let unit_ohm = (v(inp) - v(xdut.xu2.bp))/@m.xdut.xu2.xp.xminp.msky130_fd_pr__nfet_01v8[id]
 foreach index 0 1 2 3 4 5 6 7 8 9 10
   let level = 0.4 + $index/10
   meas tran when_{$index} when v(inp)=$&level from=6n

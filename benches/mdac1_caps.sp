@@ -30,8 +30,8 @@ op
 let units = vector(20)
 let k = 0
 foreach unit 1 2 3 4 5 6 7 8
-  let units[k] = 1e15*@c.xdut.xu{$unit}.xp.xcp.c1[capacitance]
-  let units[k + 8] = 1e15*@c.xdut.xu{$unit}.xp.xcn.c1[capacitance]
+  let units[k] = 1e15*@c.xdut.xu{$unit}.xcp.c1[capacitance]
+  let units[k + 8] = 1e15*@c.xdut.xu{$unit}.xcn.c1[capacitance]
   let positive = units[k]
   let negative = units[k + 8]
   echo "cs_p{$unit}_ff = $&positive"
@@ -49,8 +49,15 @@ foreach side p n
 end
 
 * SPREAD AND GAIN
-let unit_mean_ff = mean(units)
-let unit_sigma_pct = 100*sqrt(mean((units - unit_mean_ff)^2)*20/19)/unit_mean_ff
+* The spread is taken over units 2 to 7 of both sides, which set the steps. The end units and the
+* feedback units have sizes of their own.
+let level_units = vector(12)
+foreach index 0 1 2 3 4 5
+  let level_units[$index] = units[$index + 1]
+  let level_units[$index + 6] = units[$index + 9]
+end
+let unit_mean_ff = mean(level_units)
+let unit_sigma_pct = 100*sqrt(mean((level_units - unit_mean_ff)^2)*12/11)/unit_mean_ff
 let gain_p = (units[0] + units[1] + units[2] + units[3] + units[4] + units[5] + units[6] + units[7])/(units[16] + units[17])
 let gain_n = (units[8] + units[9] + units[10] + units[11] + units[12] + units[13] + units[14] + units[15])/(units[18] + units[19])
 echo "unit_mean_ff = $&unit_mean_ff"

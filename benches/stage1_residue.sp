@@ -102,15 +102,15 @@ VKSN ksn 0 400
 VKFP kfp 0 100 $ feedback capacitance of each side, fF
 VKFN kfn 0 100
 BQP 0 sump i = 1e-10*v(net)*(v(ksp)*(v(vcmi) - 0.9 - v(x)/8) + v(kfp)*(v(vcmi) - v(vcm) - v(sump) +
-+ v(outp)) - v(kp1)*(v(sump) - v(xmdac.xu1.xp.bp)) - v(kp2)*(v(sump) - v(xmdac.xu2.xp.bp)) -
-+ v(kp3)*(v(sump) - v(xmdac.xu3.xp.bp)) - v(kp4)*(v(sump) - v(xmdac.xu4.xp.bp)) - v(kp5)*(v(sump) -
-+ v(xmdac.xu5.xp.bp)) - v(kp6)*(v(sump) - v(xmdac.xu6.xp.bp)) - v(kp7)*(v(sump) -
-+ v(xmdac.xu7.xp.bp)) - v(kp8)*(v(sump) - v(xmdac.xu8.xp.bp)))
++ v(outp)) - v(kp1)*(v(sump) - v(xmdac.xu1.bp)) - v(kp2)*(v(sump) - v(xmdac.xu2.bp)) -
++ v(kp3)*(v(sump) - v(xmdac.xu3.bp)) - v(kp4)*(v(sump) - v(xmdac.xu4.bp)) - v(kp5)*(v(sump) -
++ v(xmdac.xu5.bp)) - v(kp6)*(v(sump) - v(xmdac.xu6.bp)) - v(kp7)*(v(sump) -
++ v(xmdac.xu7.bp)) - v(kp8)*(v(sump) - v(xmdac.xu8.bp)))
 BQN 0 sumn i = 1e-10*v(net)*(v(ksn)*(v(vcmi) - 0.9 + v(x)/8) + v(kfn)*(v(vcmi) - v(vcm) - v(sumn) +
-+ v(outn)) - v(kn1)*(v(sumn) - v(xmdac.xu1.xp.bn)) - v(kn2)*(v(sumn) - v(xmdac.xu2.xp.bn)) -
-+ v(kn3)*(v(sumn) - v(xmdac.xu3.xp.bn)) - v(kn4)*(v(sumn) - v(xmdac.xu4.xp.bn)) - v(kn5)*(v(sumn) -
-+ v(xmdac.xu5.xp.bn)) - v(kn6)*(v(sumn) - v(xmdac.xu6.xp.bn)) - v(kn7)*(v(sumn) -
-+ v(xmdac.xu7.xp.bn)) - v(kn8)*(v(sumn) - v(xmdac.xu8.xp.bn)))
++ v(outn)) - v(kn1)*(v(sumn) - v(xmdac.xu1.bn)) - v(kn2)*(v(sumn) - v(xmdac.xu2.bn)) -
++ v(kn3)*(v(sumn) - v(xmdac.xu3.bn)) - v(kn4)*(v(sumn) - v(xmdac.xu4.bn)) - v(kn5)*(v(sumn) -
++ v(xmdac.xu5.bn)) - v(kn6)*(v(sumn) - v(xmdac.xu6.bn)) - v(kn7)*(v(sumn) -
++ v(xmdac.xu7.bn)) - v(kn8)*(v(sumn) - v(xmdac.xu8.bn)))
 
 * BOOTSTRAP AT THE START OF A TRANSIENT
 * A transient starts in sampling, where each bootstrap capacitor floats at DC. For the operating
@@ -136,8 +136,8 @@ let cs_p = vector(8)
 let cs_n = vector(8)
 foreach unit 1 2 3 4 5 6 7 8
   let k = $unit - 1
-  let cs_p[k] = @c.xmdac.xu{$unit}.xp.xcp.c1[capacitance]
-  let cs_n[k] = @c.xmdac.xu{$unit}.xp.xcn.c1[capacitance]
+  let cs_p[k] = @c.xmdac.xu{$unit}.xcp.c1[capacitance]
+  let cs_n[k] = @c.xmdac.xu{$unit}.xcn.c1[capacitance]
   let value = 1e15*cs_p[k]
   alter vkp{$unit} dc = $&value
   let value = 1e15*cs_n[k]

@@ -5,10 +5,22 @@
 * PHASE DECODE
 * Every logic gate here has high-threshold PMOS, because in power-down the gates hold their
 * state and a minimum-length PMOS leaks about 35 nA/um at ff and 85 C.
-XCALB CAL_EN CAL_ENB VDD VSS inv_hvt
 XCALP1 CAL_EN P1 CALP1B VDD VSS nand2_hvt
 XINEN P1B CAL_EN INEN VDD VSS nor2_hvt
 XINENB INEN INENB VDD VSS inv_hvt
+
+* CALIBRATION LATCHES
+* The sequencer's outputs change on the CLK edge that ends amplification, before P2D falls, so a level
+* taken straight from them moved the DAC under a residue that stage 2 was still sampling and deciding on.
+* These latches pass the level and the select only in sampling and hold them through amplification, as
+* the comparators hold D1.
+XLEN CAL_EN CEN CENB P1 P1B VDD VSS mdac1_latch
+XLT0 CAL_THERM0 CT0 CTB0 P1 P1B VDD VSS mdac1_latch
+XLT1 CAL_THERM1 CT1 CTB1 P1 P1B VDD VSS mdac1_latch
+XLT2 CAL_THERM2 CT2 CTB2 P1 P1B VDD VSS mdac1_latch
+XLT3 CAL_THERM3 CT3 CTB3 P1 P1B VDD VSS mdac1_latch
+XLT4 CAL_THERM4 CT4 CTB4 P1 P1B VDD VSS mdac1_latch
+XLT5 CAL_THERM5 CT5 CTB5 P1 P1B VDD VSS mdac1_latch
 
 * BOOTSTRAPPED INPUT SWITCH GATES
 XBOOTP VDD VSS INP INEN INENB GINP mdac1_boot
@@ -19,20 +31,20 @@ XBOOTN VDD VSS INN INEN INENB GINN mdac1_boot
 * The two end units have a fixed level, so they need no level select: their reference switches take the
 * phase gates straight, and the switches of the other level are held off.
 XU1 VDD VSS SUMP SUMN INP INN GINP GINN VREFP VREFN VCM CALP1B P2D CAL_VCM0 U1GB U1G U1GB U1G VSS VDD mdac1_end
-XU2 VDD VSS SUMP SUMN INP INN GINP GINN VREFP VREFN VCM Q1 CAL_THERM0 CAL_EN CAL_ENB CALP1B P2D CAL_VCM1 mdac1_unit
-XU3 VDD VSS SUMP SUMN INP INN GINP GINN VREFP VREFN VCM Q2 CAL_THERM1 CAL_EN CAL_ENB CALP1B P2D CAL_VCM2 mdac1_unit
-XU4 VDD VSS SUMP SUMN INP INN GINP GINN VREFP VREFN VCM Q3 CAL_THERM2 CAL_EN CAL_ENB CALP1B P2D CAL_VCM3 mdac1_unit
-XU5 VDD VSS SUMP SUMN INP INN GINP GINN VREFP VREFN VCM Q4 CAL_THERM3 CAL_EN CAL_ENB CALP1B P2D CAL_VCM4 mdac1_unit
-XU6 VDD VSS SUMP SUMN INP INN GINP GINN VREFP VREFN VCM Q5 CAL_THERM4 CAL_EN CAL_ENB CALP1B P2D CAL_VCM5 mdac1_unit
-XU7 VDD VSS SUMP SUMN INP INN GINP GINN VREFP VREFN VCM Q6 CAL_THERM5 CAL_EN CAL_ENB CALP1B P2D CAL_VCM6 mdac1_unit
+XU2 VDD VSS SUMP SUMN INP INN GINP GINN VREFP VREFN VCM Q1 CT0 CEN CENB CALP1B P2D CAL_VCM1 mdac1_unit
+XU3 VDD VSS SUMP SUMN INP INN GINP GINN VREFP VREFN VCM Q2 CT1 CEN CENB CALP1B P2D CAL_VCM2 mdac1_unit
+XU4 VDD VSS SUMP SUMN INP INN GINP GINN VREFP VREFN VCM Q3 CT2 CEN CENB CALP1B P2D CAL_VCM3 mdac1_unit
+XU5 VDD VSS SUMP SUMN INP INN GINP GINN VREFP VREFN VCM Q4 CT3 CEN CENB CALP1B P2D CAL_VCM4 mdac1_unit
+XU6 VDD VSS SUMP SUMN INP INN GINP GINN VREFP VREFN VCM Q5 CT4 CEN CENB CALP1B P2D CAL_VCM5 mdac1_unit
+XU7 VDD VSS SUMP SUMN INP INN GINP GINN VREFP VREFN VCM Q6 CT5 CEN CENB CALP1B P2D CAL_VCM6 mdac1_unit
 XU8 VDD VSS SUMP SUMN INP INN GINP GINN VREFP VREFN VCM CALP1B P2D CAL_VCM7 U8GB U8G VDD VSS U8G U8GB mdac1_end
 
 * FEEDBACK UNITS
 * Feedback capacitors stay across the amplifier. The output short in P1 leaves them with no differential charge.
-XCFP1 SUMP OUTP sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 $ 50 fF unit, top plate on the summing node
-XCFP2 SUMP OUTP sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-XCFN1 SUMN OUTN sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-XCFN2 SUMN OUTN sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCFP1 SUMP OUTP sky130_fd_pr__cap_mim_m3_1 w=4.775 l=4.775 $ 48.5 fF, gain 4 with the smaller end units
+XCFP2 SUMP OUTP sky130_fd_pr__cap_mim_m3_1 w=4.775 l=4.775
+XCFN1 SUMN OUTN sky130_fd_pr__cap_mim_m3_1 w=4.775 l=4.775
+XCFN2 SUMN OUTN sky130_fd_pr__cap_mim_m3_1 w=4.775 l=4.775
 CBFP OUTP VSS 10f $ bottom plates of two units
 CBFN OUTN VSS 10f
 
@@ -46,6 +58,13 @@ CWSN SUMN VSS 8f
 CWOP OUTP VSS 15f $ wire, output to stage 2
 CWON OUTN VSS 15f
 .ends mdac1
+
+.subckt mdac1_latch D Q QB EN ENB VDD VSS
+XT D M EN ENB VDD VSS tgate $ open in sampling
+XI1 M QB VDD VSS inv_hvt
+XI2 QB Q VDD VSS inv_hvt
+XF Q M ENB EN VDD VSS tgate $ holds through amplification and power-down
+.ends mdac1_latch
 
 .subckt mdac1_boot VDD VSS VIN EN ENB G
 * Gate at VIN + VDD while EN is high, at VSS otherwise.
@@ -77,20 +96,31 @@ XRP RPB RP VDD VSS inv_hvt
 XRNB G TB RNB VDD VSS nand2_hvt
 XRN RNB RN VDD VSS inv_hvt
 
-* PHASES, CAPACITORS AND SWITCHES
-XP VDD VSS SUMP SUMN INP INN GINP GINN VREFP VREFN VCM CALP1B P2D CAL_VCM GB G RPB RP RN RNB mdac1_cell
+* PHASES AND SWITCHES
+XP VDD VSS INP INN GINP GINN VREFP VREFN VCM CALP1B P2D CAL_VCM GB G RPB RP RN RNB BP BN mdac1_cell
+
+* CAPACITORS
+XCP SUMP BP sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 $ 50 fF, kT/C and matching
+XCN SUMN BN sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 .ends mdac1_unit
 
 .subckt mdac1_end VDD VSS SUMP SUMN INP INN GINP GINN VREFP VREFN VCM CALP1B P2D CAL_VCM GB G RPB RP RN RNB
 * Unit of fixed level. GB and G come out to the instance, which ties them to the gates of its own
 * level's reference switches (RPB and RP for VREFP on the positive plate, RN and RNB for VREFN) and
 * ties the other pair off. The held-off pair keeps each unit's bottom-plate load equal, and the wrapper
-* keeps every unit's capacitors at the same place in the hierarchy (XU<n>.XP).
-XP VDD VSS SUMP SUMN INP INN GINP GINN VREFP VREFN VCM CALP1B P2D CAL_VCM GB G RPB RP RN RNB mdac1_cell
+* keeps every unit's switches at the same place in the hierarchy (XU<n>.XP).
+XP VDD VSS INP INN GINP GINN VREFP VREFN VCM CALP1B P2D CAL_VCM GB G RPB RP RN RNB BP BN mdac1_cell
+
+* CAPACITORS
+* The end units take part in sampling but never switch level, so they set the gain and not the step.
+* At 0.883 of a unit the DAC step is 3% above a quarter of the gain: a full-scale input leaves the
+* residue at 0.91 Vref, and the codes reach 0 and 1023 with 12 LSB of the back end to spare.
+XCP SUMP BP sky130_fd_pr__cap_mim_m3_1 w=4.55 l=4.55 $ 44.2 fF
+XCN SUMN BN sky130_fd_pr__cap_mim_m3_1 w=4.55 l=4.55
 .ends mdac1_end
 
-.subckt mdac1_cell VDD VSS SUMP SUMN INP INN GINP GINN VREFP VREFN VCM CALP1B P2D CAL_VCM GB G RPB RP RN RNB
-* One unit's phase gates, capacitor pair and bottom-plate switches, shared by the end units and the others.
+.subckt mdac1_cell VDD VSS INP INN GINP GINN VREFP VREFN VCM CALP1B P2D CAL_VCM GB G RPB RP RN RNB BP BN
+* One unit's phase gates and bottom-plate switches, shared by the end units and the others.
 * GB and G go out to the level decode; RPB, RP, RN and RNB come back to the reference switches.
 
 * PHASE
@@ -101,9 +131,7 @@ XGI GB G VDD VSS inv_hvt
 XVB CAL_VCM CAL_VCMB VDD VSS inv_hvt
 XV CALP1B CAL_VCMB VS VDD VSS nor2_hvt
 
-* CAPACITORS
-XCP SUMP BP sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 $ 50 fF, kT/C and matching
-XCN SUMN BN sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+* BOTTOM PLATES
 CBP BP VSS 5f $ bottom plate
 CBN BN VSS 5f
 
