@@ -66,3 +66,19 @@ SIGNOFF_RUN ?= build/signoff/birpipe
 
 plots:
 	python3 doc/plots.py $(SIGNOFF_RUN)
+
+# MISMATCH
+# Outside CI: the calibration and ramp on transistors with mismatch samples 1 to 3 at tt and ff_hot.
+MISMATCH_CORNERS = tt,ff_hot
+MISMATCH_JOBS ?= 8
+
+.PHONY: mismatch
+
+mismatch: rtl layout
+	mkdir -p build
+	echo "started $$(date -u '+%Y-%m-%d %H:%M UTC') at commit $$(git rev-parse --short HEAD)" > build/mismatch.log
+	@status=0; \
+	signoff sim signoff/birpipe.toml cal_steps --corner $(MISMATCH_CORNERS) --samples 3 -j $(MISMATCH_JOBS) \
+	  --out build/mismatch >> build/mismatch.log 2>&1 || status=1; \
+	python3 mismatch/report.py build/mismatch build/mismatch.log > doc/mismatch.rst || status=1; \
+	exit $$status

@@ -20,15 +20,19 @@ OVER_RANGE = 1.063                   # beyond full scale: must give 1023
 UNDER_RANGE = -1.063                 # must give 0
 LATENCY = 3
 MODEL_CORNERS = ("tt",)               # the model's agreement is judged at tt alone, which keeps the long runs short
+THRESHOLDS = (-0.625, -0.375, -0.125, 0.125, 0.375, 0.625)
+BESIDE = (-0.0513, 0.0487)            # --beside: two more points about each stage-1 threshold, for the step fit
 
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     supply = float(os.environ["SIGNOFF_VDD"])
-    levels = list(RAMP) + [OVER_RANGE, UNDER_RANGE]
+    beside = [threshold + offset for threshold in THRESHOLDS for offset in BESIDE] if "--beside" in sys.argv else []
+    levels = list(RAMP) + [OVER_RANGE, UNDER_RANGE] + beside
     stop = (RAMP_START + len(levels) + LATENCY + 1) * PERIOD + 0.5 * PERIOD
     bench = top.Bench(folder, supply)
     bench.held_input([(RAMP_START + index, level) for index, level in enumerate(levels)])
+    bench.probes = [f"v(xip.d1_{bit})" for bit in range(6)] + [f"v(w_rdata{bit})" for bit in range(13)]
     columns = bench.run("cal_ramp", stop)
 
     # CODES
@@ -43,6 +47,25 @@ def main():
     print(f"gain_lsb_per_v = {slope:.3f}")
     print(f"overrange_code = {codes[len(RAMP)]}")
     print(f"underrange_code = {codes[len(RAMP) + 1]}")
+
+    # STEP
+    # W_ADDR stays 0, so the port reads W0 = -3 S in quarter LSB once the calibration has stored it.
+    # Stage 1's comparators hold each ramp point's level through its amplification.
+    end = columns["time"][-1]
+    stored = -convert.weight_value([convert.logic_at(columns["time"], columns[f"w_rdata{bit}"], end, supply)
+                                    for bit in range(13)]) / 12
+    # Points inside full scale, less any at an end code, where the clamp and not the step sets the code
+    fitted = [index for index in range(len(levels))
+              if (index < len(RAMP) or index >= len(RAMP) + 2) and 0 < codes[index] < 1023]
+    stage1 = [sum(convert.logic_at(columns["time"], columns[f"xip.d1_{bit}"], bench.level_time(RAMP_START + index),
+                                   supply) for bit in range(6)) for index in fitted]
+    excess, gain, middle = convert.step_excess([levels[index] for index in fitted], [codes[index] for index in fitted],
+                                               stage1)
+    print("stage-1 levels: " + " ".join(map(str, stage1)))
+    print(f"stored_step_lsb = {stored:.2f}")
+    print(f"step_excess_lsb = {excess:.3f}")
+    print(f"gain_error_pct = {100 * (gain / 512 - 1):.3f}")
+    print(f"offset_lsb = {middle - 511.5:.3f}")
 
     # MODEL
     if os.environ["SIGNOFF_CORNER"] in MODEL_CORNERS:

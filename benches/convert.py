@@ -64,6 +64,37 @@ def fit_error(inputs, codes):
     return float(np.max(np.abs(codes - (slope * inputs + offset)))), float(slope), float(offset)
 
 
+def step_excess(inputs, codes, levels):
+    """Stored stage-1 step less the step that the conversions take, in LSB, with the gain (LSB/V) and the code at
+    0 V, from a ramp whose stage-1 levels are known.
+
+    A stored step larger by e than the true one adds e (D1 - 3) to every code, so the codes are fitted as
+    g v + c + e (D1 - 3). The levels must span three or more values, else e and g can't be told apart.
+    """
+    inputs, codes, levels = (np.asarray(values, float) for values in (inputs, codes, levels))
+    if not len(inputs) == len(codes) == len(levels) or len(inputs) < 5:
+        raise MeasureError("a step fit needs five or more inputs, each with its code and stage-1 level")
+    if not (np.all(np.isfinite(inputs)) and np.all(np.isfinite(codes)) and np.all(np.isfinite(levels))):
+        raise MeasureError("an input, code or level is not finite")
+    if np.any((levels < 0) | (levels > 6) | (levels != np.round(levels))):
+        raise MeasureError("a stage-1 level is not a whole number from 0 to 6")
+    if len(np.unique(levels)) < 3:
+        raise MeasureError("the ramp covers fewer than three stage-1 levels")
+    design = np.column_stack([inputs, np.ones_like(inputs), levels - 3])
+    (gain, middle, excess), *_ = np.linalg.lstsq(design, codes, rcond=None)
+    if gain <= 0:
+        raise MeasureError(f"the codes fall as the input rises (gain {gain:.4g} per volt)")
+    return float(excess), float(gain), float(middle)
+
+
+def weight_value(bits, width=13):
+    """A two's complement register read bit by bit, LSB first."""
+    if len(bits) != width or any(bit not in (0, 1) for bit in bits):
+        raise MeasureError(f"a {width}-bit register needs {width} bits of 0 or 1, got {bits!r}")
+    value = sum(bit << index for index, bit in enumerate(bits))
+    return value - (1 << width) if bits[-1] else value
+
+
 def average_power(time, currents, volts, start, stop):
     """Mean power in W over [start, stop] of pin currents (into the pins, A) at their pin voltages."""
     if not time[0] <= start < stop <= time[-1]:

@@ -22,12 +22,17 @@ class Bench:
         self.input_points = [(0.0, 0.0)]
         self.lines = []
         self.step = 1e-9
+        self.probes = []                 # more vectors to save, such as v(xip.d1_0)
 
     def conversion_start(self, index):
         return FIRST_RISE + index * PERIOD
 
     def sample_time(self, index):
         return FIRST_RISE + index * PERIOD + PERIOD / 2
+
+    def level_time(self, index):
+        """Inside the amplification of conversion index, where stage 1's comparators hold its level."""
+        return self.sample_time(index) + 0.4 * PERIOD
 
     def code_time(self, index, latency=3):
         """Middle of the low CLK phase after the code's register edge."""
@@ -107,15 +112,18 @@ XIP VDD 0 INP INN VREFP VREFN VCM CLK PD RST_N CAL_REQ {code} CODE_VALID CAL_DON
 
 .control
 set num_threads=1
-save {" ".join(CODE_NODES + PIN_CURRENTS)}
+save {" ".join(self.vectors())}
 tran {self.step:.3g} {stop:.6g}
 rusage all
-wrdata {title}.data {" ".join(CODE_NODES + PIN_CURRENTS)}
+wrdata {title}.data {" ".join(self.vectors())}
 quit
 .endc
 .end
 """
         return re.sub(r'sim_args\s*=\s*\[\s*"[^"]*"\s*\]', 'sim_args=["./cosim.vvp"]', text)
+
+    def vectors(self):
+        return CODE_NODES + PIN_CURRENTS + self.probes
 
     def run(self, title, stop):
         deck = self.folder / f"{title}.sp"
@@ -126,5 +134,5 @@ quit
         text = log.read_text(errors="replace")
         if done.returncode != 0 or re.search(r"(?m)^(Error|.*simulation\(s\) aborted|.*Timestep too small)", text):
             raise convert.MeasureError(f"ngspice failed, see {log}")
-        names = [name.lower() for name in CODE_NODES + PIN_CURRENTS]
+        names = [name.lower() for name in self.vectors()]
         return convert.read_wrdata(self.folder / f"{title}.data", [re.sub(r"^[vi]\((.*)\)$", r"\1", name) if name.startswith("v(") else name for name in names])
