@@ -42,6 +42,69 @@ def test_fit_error_refuses_a_falling_or_garbled_record():
         convert.fit_error(inputs[:2], [1, 2])
 
 
+# STEP EXCESS
+RAMP = np.linspace(-0.95, 0.95, 12) + 0.0137
+BESIDE = np.array([threshold + offset for threshold in (-0.625, -0.375, -0.125, 0.125, 0.375, 0.625)
+                   for offset in (-0.0513, 0.0487)])
+
+
+def stage1_levels(inputs):
+    return np.clip(np.floor((inputs + 0.875) / 0.25), 0, 6)
+
+
+@pytest.mark.parametrize("excess", [2.0, -1.0, 0.5])
+def test_step_excess_known_sawtooth(excess):
+    inputs = np.concatenate([RAMP, BESIDE])
+    levels = stage1_levels(inputs)
+    codes = 512 * inputs + 511.5 + excess * (levels - 3)
+    found, gain, middle = convert.step_excess(inputs, codes, levels)
+    assert found == pytest.approx(excess, abs=1e-9)
+    assert gain == pytest.approx(512) and middle == pytest.approx(511.5)
+
+
+def test_step_excess_through_whole_codes():
+    inputs = np.concatenate([RAMP, BESIDE])
+    levels = stage1_levels(inputs)
+    for excess in (0.0, 2.0):
+        found = convert.step_excess(inputs, np.floor(512 * inputs + 511.5 + excess * (levels - 3)), levels)[0]
+        assert found == pytest.approx(excess, abs=0.25)
+
+
+def test_step_excess_sign_and_factor_of_two():
+    inputs = np.concatenate([RAMP, BESIDE])
+    levels = stage1_levels(inputs)
+    one = convert.step_excess(inputs, 512 * inputs + 1.0 * (levels - 3), levels)[0]
+    two = convert.step_excess(inputs, 512 * inputs + 2.0 * (levels - 3), levels)[0]
+    flipped = convert.step_excess(inputs, 512 * inputs - 1.0 * (levels - 3), levels)[0]
+    assert two == pytest.approx(2 * one) and flipped == pytest.approx(-one)
+
+
+def test_step_excess_refuses_garbled_input():
+    levels = stage1_levels(RAMP)
+    codes = 512 * RAMP + 511.5
+    with pytest.raises(convert.MeasureError):
+        convert.step_excess(RAMP, codes[:-1], levels)
+    with pytest.raises(convert.MeasureError):
+        convert.step_excess(RAMP, np.append(codes[:-1], np.nan), levels)
+    with pytest.raises(convert.MeasureError):
+        convert.step_excess(RAMP, codes, levels + 0.5)
+    with pytest.raises(convert.MeasureError):
+        convert.step_excess(RAMP, codes, np.full(12, 3.0))
+    with pytest.raises(convert.MeasureError):
+        convert.step_excess(RAMP, 1023 - codes, levels)
+
+
+def test_weight_register_reads_twos_complement():
+    assert convert.weight_value([0] * 13) == 0
+    assert convert.weight_value([1] + [0] * 12) == 1
+    assert convert.weight_value([0, 0, 0, 1, 1, 1, 1, 0, 1, 1, 1, 1, 1]) == -136
+    assert convert.weight_value([0, 0, 0, 0, 1, 0, 0, 0, 0, 0, 1, 0, 0]) == 1040
+    with pytest.raises(convert.MeasureError):
+        convert.weight_value([0] * 12)
+    with pytest.raises(convert.MeasureError):
+        convert.weight_value([0] * 12 + [2])
+
+
 # POWER AND PIN CURRENTS
 def test_average_power_of_known_currents():
     time = np.linspace(0, 1e-6, 101)
