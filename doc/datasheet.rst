@@ -81,18 +81,19 @@ and computes
 
     CODE = clamp(floor(W[D1] + 32 D2 + 8 D3 + 2 D4 + F - 2) + 512, 0, 1023)
 
-where D1 to D4 run from -3 to +3 and F from 0 to 3. An ideal converter then gives floor(v) + 512 for an input of
-v LSB, so the codes are centred on the input range. When D2 to D4 are all +3 and F is 3 with D1 at +3, the
-back end is at its end and the code is 1023 whatever the weights, and all at their lowest with D1 at -3 give 0.
-An input beyond full scale therefore reads 1023 or 0 even when the calibrated step S is below 128 LSB (a stage-1
-gain below nominal), where the formula alone tops out at floor(3 S) + 639. The back end's end bin begins at most
-one LSB inside full scale, where an ideal converter gives the end code too, so the clamp moves no code further
-inside the range.
+where D1 to D4 run from -3 to +3 and F from 0 to 3. The codes are centred on the input range, 512 LSB per volt.
+Stage 1's end units (1 and 8), which sample the input but never change level, are 0.883 of a unit, so the DAC
+step is 3% larger than a quarter of the interstage gain and S is about 132 LSB. A full-scale input then leaves
+the stage-1 residue at 0.91 Vref, and the codes reach 1023 and 0 with about 12 LSB of the back end's range to
+spare, whatever the stage-1 offset, which only moves the input at which they are reached. Beyond that the clamp
+holds the end codes. When D2 to D4 are all +3 and F is 3 with D1 at +3, the code is also 1023 whatever the
+weights, and all at their lowest with D1 at -3 give 0, a second clamp that the headroom leaves unused.
 
 Calibration forces each stage-1 DAC level in two passes of six steps, the second with the flash thresholds a
 quarter of Vref higher, and stores W_k = (k - 3) S, where S is the mean of the 12 measured steps rounded to a whole
 LSB. It starts once PD has been low for 14 cycles after reset or CAL_REQ, takes 28 cycles, and holds CODE_VALID
-low for 27 codes.
+low for 27 codes. Stage 1 takes each forced level into latches that open only in sampling, so that the level
+holds through amplification while the sequencer moves on at the next CLK edge.
 A write to the weight port cancels a pending calibration and sets CAL_DONE.
 
 The first calibration needs about 45 awake cycles in a row. The calibration starts on the 14th rising edge with
