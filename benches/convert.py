@@ -65,8 +65,8 @@ def fit_error(inputs, codes):
 
 
 def step_excess(inputs, codes, levels):
-    """Stored stage-1 step less the step that the conversions take, in LSB, with the gain (LSB/V) and the code at
-    0 V, from a ramp whose stage-1 levels are known.
+    """Stored stage-1 step less the step that the conversions take, in LSB, with the gain (LSB/V), the code at 0 V
+    and the standard error of the excess, from a ramp whose stage-1 levels are known.
 
     A stored step larger by e than the true one adds e (D1 - 3) to every code, so the codes are fitted as
     g v + c + e (D1 - 3). The levels must span three or more values, else e and g can't be told apart.
@@ -84,7 +84,10 @@ def step_excess(inputs, codes, levels):
     (gain, middle, excess), *_ = np.linalg.lstsq(design, codes, rcond=None)
     if gain <= 0:
         raise MeasureError(f"the codes fall as the input rises (gain {gain:.4g} per volt)")
-    return float(excess), float(gain), float(middle)
+    residual = codes - design @ np.array([gain, middle, excess])
+    variance = residual @ residual / (len(codes) - 3)
+    sigma = math.sqrt(variance * np.linalg.inv(design.T @ design)[2, 2])
+    return float(excess), float(gain), float(middle), sigma
 
 
 def weight_value(bits, width=13):

@@ -30,9 +30,10 @@ class Bench:
     def sample_time(self, index):
         return FIRST_RISE + index * PERIOD + PERIOD / 2
 
-    def level_time(self, index):
-        """Inside the amplification of conversion index, where stage 1's comparators hold its level."""
-        return self.sample_time(index) + 0.4 * PERIOD
+    def decision_time(self, index, stage):
+        """Where stage 1 to 4, or 5 for the flash, holds its decisions on conversion index: late in the half cycle
+        that follows the stage's strobe."""
+        return self.sample_time(index) + (0.4 + 0.5 * (stage - 1)) * PERIOD
 
     def code_time(self, index, latency=3):
         """Middle of the low CLK phase after the code's register edge."""

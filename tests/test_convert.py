@@ -57,17 +57,19 @@ def test_step_excess_known_sawtooth(excess):
     inputs = np.concatenate([RAMP, BESIDE])
     levels = stage1_levels(inputs)
     codes = 512 * inputs + 511.5 + excess * (levels - 3)
-    found, gain, middle = convert.step_excess(inputs, codes, levels)
+    found, gain, middle, sigma = convert.step_excess(inputs, codes, levels)
     assert found == pytest.approx(excess, abs=1e-9)
     assert gain == pytest.approx(512) and middle == pytest.approx(511.5)
+    assert sigma == pytest.approx(0, abs=1e-9)
 
 
 def test_step_excess_through_whole_codes():
     inputs = np.concatenate([RAMP, BESIDE])
     levels = stage1_levels(inputs)
     for excess in (0.0, 2.0):
-        found = convert.step_excess(inputs, np.floor(512 * inputs + 511.5 + excess * (levels - 3)), levels)[0]
+        found, _, _, sigma = convert.step_excess(inputs, np.floor(512 * inputs + 511.5 + excess * (levels - 3)), levels)
         assert found == pytest.approx(excess, abs=0.25)
+        assert 0.02 < sigma < 0.3
 
 
 def test_step_excess_sign_and_factor_of_two():
