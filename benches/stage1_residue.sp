@@ -79,7 +79,8 @@ LC2 c2_source xota.cmc2 1e12
 * so the noise analysis (net 1) sees the noise gain of the capacitors, and a transient with net at 1e4
 * settles on the static residue. The settling transients set net to 0.
 VX x 0 dc 0 ac 1 pwl(0 0 80n 0 85n 0.25 150n 0.25 155n 0.5 220n 0.5 225n 0.75 290n 0.75 295n 1 360n 1
-+ 365n -0.25 430n -0.25 435n -0.5 500n -0.5 505n -0.75 570n -0.75 575n -1 640n -1)
++ 365n 1.5 430n 1.5 435n 2 500n 2 505n -0.25 570n -0.25 575n -0.5 640n -0.5 645n -0.75 710n -0.75
++ 715n -1 780n -1 785n -1.5 850n -1.5 855n -2 920n -2)
 VNET net 0 1
 VKP1 kp1 0 50
 VKN1 kn1 0 50
@@ -185,18 +186,23 @@ alter ipn acmag = 0
 * Newton's method gets lost in the DC analysis of this loop away from a zero residue at the slow
 * corners, so the static residues come from a transient instead. With net at 1e4 the charge sources
 * pull each summing node to the sampled charge within about 1 ns, and x steps through the residues
-* 0, 0.25, 0.5, 0.75, 1, -0.25, -0.5, -0.75 and -1 V, 70 ns each. The phase and bootstrap sources
-* run their first 5 ns, which the first, longer step absorbs. Level 0 puts units 1 to 4 of the P side
-* on VREFP, so the residue is 4 input.
+* 0, 0.25, 0.5, 0.75, 1, 1.5, 2, -0.25, -0.5, -0.75, -1, -1.5 and -2 V, 70 ns each. The phase and
+* bootstrap sources run their first 5 ns, which the first, longer step absorbs. Level 0 puts units 1
+* to 4 of the P side on VREFP, so the residue is 4 input.
+* The levels beyond 1 V carry the transfer past full scale. An input of 1.1 V leaves an ideal residue
+* of about 1.31 V, which the back end amplifies to beyond 2 V, and at 2 V both amplifiers have
+* clipped within a few millivolts of their final swing.
 save outp outn
 alter vnet dc = 1e4
-tran 0.5n 640n 0 10n
+tran 0.5n 920n 0 10n
 let residue = v(outp) - v(outn)
 let bottom_p = 0.4 + (vector(8) lt 4)
 let bottom_n = 1.8 - bottom_p
-compose plateau values 8 7 6 5 0 1 2 3 4
-foreach index 0 1 2 3 4 5 6 7 8
-  let input = ($index/4 - 1)/4
+* compose reads a list of bare negative numbers as one difference, so they are bracketed.
+compose levels values (-2) (-1.5) (-1) (-0.75) (-0.5) (-0.25) 0 0.25 0.5 0.75 1 1.5 2
+compose plateau values 12 11 10 9 8 7 0 1 2 3 4 5 6
+foreach index 0 1 2 3 4 5 6 7 8 9 10 11 12
+  let input = levels[$index]/4
   let ideal = 8*mean(const.cs_p*(0.9 + input/2 - bottom_p))/const.cf_p - 8*mean(const.cs_n*(0.9 - input/2 - bottom_n))/const.cf_n
   let at = 79.5n + 70n*plateau[$index]
   meas tran settled find residue at=$&at
