@@ -11,7 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 import model_parameters  # noqa: E402
-from model import parameters, pipeline, spectrum  # noqa: E402
+from model import linearity, parameters, pipeline, spectrum  # noqa: E402
 
 
 def flatten(data, prefix=""):
@@ -40,11 +40,14 @@ def source_of(name, sources):
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
-    measured = model_parameters.measure(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
-    checked = parameters.check(measured)
+    header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
+    decks, seconds = model_parameters.run_decks(folder, header, Path(os.environ["SIGNOFF_NETLIST"]).resolve())
+    checked = parameters.check(model_parameters.assemble(model_parameters.corner_of(header), decks))
     (folder / "model_parameters.json").write_text(json.dumps(checked, indent=1) + "\n")
 
     # PARAMETERS
+    for deck, used in seconds.items():
+        print(f"deck {deck}: {used:.1f} s of CPU")
     for name, value in flatten(checked):
         shown = np.array2string(np.asarray(value), precision=5, max_line_width=200) if isinstance(value, list) else value
         print(f"parameter {name}: {shown} ({source_of(name, checked['sources'])})")
@@ -53,6 +56,12 @@ def main():
     figures = spectrum.dynamic_figures(checked, pipeline.NOISE_SEED)
     print(f"sndr_db = {figures['sndr_db']:.3f}")
     print(f"sfdr_db = {figures['sfdr_db']:.3f}")
+
+    # ENDS AND CODE DENSITY
+    ends = linearity.end_figures(checked, pipeline.NOISE_SEED)
+    print(f"code_top = {ends['code_top']}")
+    print(f"code_bottom = {ends['code_bottom']}")
+    print(f"missing_codes = {ends['missing_codes']}")
 
 
 if __name__ == "__main__":

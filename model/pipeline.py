@@ -111,8 +111,8 @@ def amplifier_input(stage):
 
 
 def closed_loop(ideal, stage):
-    """Static residue where the charge balance out + v_in(out) / beta = ideal holds. Beyond the table the output
-    stays at its end value, as a saturated amplifier does."""
+    """Static residue where the charge balance out + v_in(out) / beta = ideal holds. The table runs into the
+    amplifier's clipping, and beyond it the output stays at its end value."""
     output, needed = amplifier_input(stage)
     return np.interp(ideal, output + needed / feedback_factor(stage), output)
 

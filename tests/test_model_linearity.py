@@ -52,3 +52,50 @@ def test_inner_codes_follow_the_record():
 def test_garbled_or_short_record_fails(record):
     with pytest.raises(MeasureError):
         linearity.dnl_inl(record)
+
+
+# CODE DENSITY
+def sine_codes(amplitude=linearity.DENSITY_AMPLITUDE, centre=0.0, points=linearity.DENSITY_POINTS):
+    """Codes of an ideal converter, floor(512 v) + 512 within its ends, for the code-density tone."""
+    inputs, _ = linearity.density_input(1.0, points=points, amplitude=amplitude)
+    return np.clip(np.floor((inputs + centre) * 512) + 512, 0, 1023).astype(np.int64)
+
+
+def test_an_ideal_converter_misses_no_code():
+    assert linearity.missing_codes(sine_codes()).size == 0
+
+
+def test_codes_taken_out_are_counted_exactly():
+    record = sine_codes()
+    removed = [0, 1, 100, 511, 700, 1022, 1023]
+    # Each removed code's samples go to the next code inward, as a missing code leaves its width to a neighbour
+    for code in [code for code in removed if code < 512]:
+        record[record == code] = code + 1
+    for code in [code for code in reversed(removed) if code >= 512]:
+        record[record == code] = code - 1
+    assert linearity.missing_codes(record).tolist() == removed
+
+
+@pytest.mark.parametrize("amplitude, centre", [(0.95, 0.0), (0.998, 0.0), (1.02, 0.03), (1.02, -0.03)])
+def test_a_sine_that_does_not_pass_both_ends_is_caught(amplitude, centre):
+    with pytest.raises(MeasureError, match="end transitions"):
+        linearity.missing_codes(sine_codes(amplitude, centre))
+
+
+def test_a_short_record_is_caught():
+    with pytest.raises(MeasureError, match="hits each"):
+        linearity.missing_codes(sine_codes(points=4096))
+
+
+@pytest.mark.parametrize("record", [None, [], ["code"] * 4, np.array([[1, 2], [3, 4]]), np.array([0.5, 1.5, 2.5]),
+                                    np.array([0, 3, 1024]), np.array([-1, 0, 5]), np.array([0, 1, 2, 3, 4])])
+def test_a_missing_or_garbled_density_record_fails(record):
+    with pytest.raises(MeasureError):
+        linearity.missing_codes(record)
+
+
+def test_a_density_record_with_a_gap_fails():
+    record = sine_codes().astype(float)
+    record[7] = np.nan
+    with pytest.raises(MeasureError, match="whole code"):
+        linearity.missing_codes(record)

@@ -17,6 +17,7 @@ HEADER = """* ss_cold
 .temp -20
 .param vdd=1.71
 """
+STATIC_LEVELS_V = (-2, -1.5, -1, -0.75, -0.5, -0.25, 0, 0.25, 0.5, 0.75, 1, 1.5, 2)
 
 
 @pytest.fixture(autouse=True)
@@ -65,9 +66,9 @@ def deck_logs():
 
     for name in ("stage1_residue", "stage2_residue"):
         residue = {"amplifier_noise_v": 3e-4, "summing_parasitic_ff": 40.0}
-        for index in range(9):
-            residue[f"static_ideal_{index}_v"] = index / 4 - 1
-            residue[f"static_settled_{index}_v"] = 0.9998 * (index / 4 - 1)
+        for index, level in enumerate(STATIC_LEVELS_V):
+            residue[f"static_ideal_{index}_v"] = level
+            residue[f"static_settled_{index}_v"] = 0.9998 * level
         for index, step in enumerate((-1, -0.5, 0.5, 1)):
             residue[f"step_{index}_v"] = step
             residue[f"transient_settled_{index}_v"] = step
@@ -100,7 +101,7 @@ def check_format(parameters):
         assert len(stage["sampling_ff"]["positive"]) == len(stage["sampling_ff"]["negative"]) == 8
         assert len(stage["feedback_ff"]["positive"]) == len(stage["feedback_ff"]["negative"]) == 2
         assert len(stage["thresholds_v"]) == 6
-        assert len(stage["transfer_v"]["ideal"]) == len(stage["transfer_v"]["settled"]) == 9
+        assert len(stage["transfer_v"]["ideal"]) == len(stage["transfer_v"]["settled"]) == mp.STATIC_LEVELS
         assert len(stage["settling_v"]["step"]) == len(stage["settling_v"]["error"]) == 4
     assert len(parameters["flash"]["thresholds_v"]) == 3
     for path, value in leaves({key: value for key, value in parameters.items() if key not in ("corner", "sources")}):
@@ -113,7 +114,8 @@ def test_every_parameter_is_filled_with_numbers_of_the_right_length():
 
 
 def test_the_measured_tt_file_has_the_same_form():
-    """tests/cases/model_parameters_tt.json is the bench's output of signoff sim at tt, 2026-12-22 00:04 UTC."""
+    """tests/cases/model_parameters_tt.json is the bench's output of signoff sim at tt without mismatch, 2026-12-22
+    07:09 UTC."""
     parameters = json.loads((mp.ROOT / "tests" / "cases" / "model_parameters_tt.json").read_text())
     check_format(parameters)
     expected = mp.assemble(mp.corner_of_text(HEADER.format(mismatch=1)), figures_of(deck_logs()))
