@@ -191,7 +191,7 @@ alter ipn acmag = 0
 * to 4 of the P side on VREFP, so the residue is 4 input.
 * The levels beyond 1 V carry the transfer past full scale. An input of 1.1 V leaves an ideal residue
 * of about 1.31 V, which the back end amplifies to beyond 2 V, and at 2 V both amplifiers have
-* clipped within a few millivolts of their final swing.
+* clipped.
 save outp outn
 alter vnet dc = 1e4
 tran 0.5n 920n 0 10n

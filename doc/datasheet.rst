@@ -128,7 +128,8 @@ Performance
 
 ota1 is simulated from its extracted layout (capacitance only), every other block from its schematic with
 estimated wire loads. The model takes its parameters from block simulations at the same corner and mismatch
-sample. Each figure names its run: "CI 19:07" is the clean-clone CI run of 2026-12-21 at 19:07 (commit 8a35474),
+seed. Each of its decks draws its own mismatch, so a model sample is not the draw of the converter run with the same
+seed. Each figure names its run: "CI 19:07" is the clean-clone CI run of 2026-12-21 at 19:07 (commit 8a35474),
 before the leaner stage-1 decode and the whole-LSB step, and every other run is a ``signoff sim`` of this design.
 The clean-clone CI run of 2026-12-22 at 01:03 (commit 0be04f8) gave the same SNDR, SFDR, ramp, agreement, wake,
 power-down and ota1 phase margin figures as the runs named here.

@@ -1,7 +1,11 @@
 # Converter model
 
-The model follows a conversion through the pipeline with the parameters of one corner and mismatch sample, then
+The model follows a conversion through the pipeline with the parameters of one corner and mismatch seed, then
 runs the same calibration and correction as rtl/birpipe_digital.sv, bit for bit. All voltages are differential.
+
+Each parameter deck draws its own mismatch. ngspice takes the draws in the order in which it expands a deck's
+instances, so the same seed gives different devices in different decks, and the model's sample shares its seed with
+a converter run but not its draw.
 
 ## Stages
 
@@ -17,7 +21,15 @@ Each MDAC stage then:
   infinite-gain amplifier;
 - closes the loop around the amplifier at the stage's feedback factor, Cf / (Cs + Cf + Cp), using the input that
   the amplifier needs to hold each output of the transfer table (the table is taken with the same capacitors);
+- holds the output at the table's last point beyond its ends, which lie in the amplifier's clipping;
 - adds the settling error at the residue, which is also the step, since the output starts from its reset.
+
+The static transfer of each amplifier is taken at ideal residues of 0, +-0.25, +-0.5, +-0.75, +-1, +-1.5 and +-2 V
+and interpolated linearly between them. An input of 1.1 V leaves an ideal stage-1 residue of about 1.31 V, and the
+back end then takes its residue past 2 V. In the three tt samples of the model bench of 2026-12-22 at 07:14, both
+amplifiers' points at +-1.5 V lay within 0.7 mV of the line through the inner points, and those at +-2 V at 1.785
+to 1.790 V, where the line would reach 1.87 to 2.13 V. The last two points therefore carry the knee and the
+clipped swing, and the model's codes beyond full scale follow the transistors' own clipping.
 
 Stages 2 to 4 take the residue before them as both comparator input and sampled input, and the flash decides on
 three thresholds, a quarter of Vref higher under CAL_SHIFT. kT/C and amplifier noise are estimates, added at each
@@ -44,7 +56,33 @@ rtl/vectors_birpipe_digital.sv on decision vectors from the model and compares e
 | `digital.correct(count1, back_ends, weights)` | codes from the stage-1 popcount and back-end value |
 | `spectrum.dynamic_figures(parameters, seed=NOISE_SEED)` | sndr_db and sfdr_db, 3.3 MHz tone at -1 dBFS |
 | `spectrum.spectrum_figures(codes, signal_bin, amplitude=None)` | SNDR, SFDR and the largest spur of a coherent record |
+| `linearity.end_figures(parameters, seed=NOISE_SEED)` | code_top, code_bottom and missing_codes |
+| `linearity.missing_codes(codes)` | the codes from 0 to 1023 that a code-density record never hits |
+| `linearity.dnl_inl(codes)` | inner codes, DNL and INL of a ramp record |
 
 The test tone sits on bin 2703 of 8192 at 10 MS/s (3.2996 MHz), the odd bin nearest 3.3 MHz. A record of the
 wrong length, with a sample that is not finite, with its largest tone off the signal bin, with more than -50 dBc
 beside that bin, or with a fundamental more than 10% off the expected amplitude fails with MeasureError.
+
+## Ends and code density
+
+The model bench prints three figures beside SNDR and SFDR, each from the calibrated model at its corner and sample:
+
+| Figure | Measurement |
+|---|---|
+| code_top | code for a held input of +1.063 V |
+| code_bottom | code for a held input of -1.063 V |
+| missing_codes | codes from 0 to 1023 that a code-density test never hits |
+
+The code-density test converts 32768 samples of a sine of 1.04 times full scale on bin 10813 (3.2999 MHz), with
+the model's noise and the input switch's lag. An odd bin of a power-of-two record spreads the samples evenly in
+phase. The tone passes each end by about 20 LSB, which leaves room for the model's offset (up to 8 LSB in the tt
+samples of the model bench of 2026-12-22 at 07:14).
+
+The measurement takes the hits in the record's lowest and highest codes as the samples beyond the end transitions.
+A fraction p of the record beyond a transition puts it cos(pi p) of the amplitude from the sine's centre, so with
+n codes between the ends the amplitude is A = n / (cos(pi p_low) + cos(pi p_high)) LSB, and each end is passed by
+A (1 - cos(pi p)) LSB. A record that passes an end by less than 2 LSB fails with MeasureError, since a sine whose
+peak turns inside a code passes that code's transition by under 1 LSB and would count the codes beyond it as
+missing. So does a record in which the centre codes expect fewer than 16 hits (M / (pi A)), and a record that is
+not one-dimensional, holds a sample that is not a whole code from 0 to 1023, or holds fewer than four codes.
