@@ -190,8 +190,8 @@ alter ipn acmag = 0
 * bootstrap sources run their first 5 ns, which the first, longer step absorbs. Level 0 puts units 1
 * to 4 of the P side on VREFP, so the residue is 4 input.
 * The levels beyond 1 V carry the transfer past full scale. An input of 1.1 V leaves an ideal residue
-* of about 1.31 V, which the back end amplifies to beyond 2 V, and at 2 V both amplifiers have
-* clipped.
+* of about 1.31 V, which the back end amplifies to beyond 2 V, and at 2 V both amplifiers are at
+* or near their clipped swing.
 save outp outn
 alter vnet dc = 1e4
 tran 0.5n 920n 0 10n

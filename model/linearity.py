@@ -5,9 +5,9 @@ from .spectrum import MeasureError
 
 CODES = 1024
 DENSITY_POINTS = 32768
-# The code-density tone passes each end by about 20 LSB. The model's codes sat up to 8 LSB off centre in the tt
-# samples of the model bench of 2026-12-22 at 07:14, which would leave a tone of 1.02 of full scale 3.6 LSB past
-# one end, close to the 2 LSB that the measurement needs.
+# The code-density tone passes each end by about 20 LSB. The model's codes sat up to 9 LSB off centre in the
+# model bench of 2026-12-22 at 07:19, which would leave a tone of 1.02 of full scale under 4 LSB past one end,
+# close to the 2 LSB that the measurement needs.
 DENSITY_AMPLITUDE = 1.04                 # of full scale
 LEAST_HITS = 16                          # expected at the centre, where a sine's codes are hit least
 LEAST_OVERDRIVE_LSB = 2.0                # a peak that turns inside an end code passes its transition by under 1 LSB

@@ -26,10 +26,19 @@ Each MDAC stage then:
 
 The static transfer of each amplifier is taken at ideal residues of 0, +-0.25, +-0.5, +-0.75, +-1, +-1.5 and +-2 V
 and interpolated linearly between them. An input of 1.1 V leaves an ideal stage-1 residue of about 1.31 V, and the
-back end then takes its residue past 2 V. In the three tt samples of the model bench of 2026-12-22 at 07:14, both
-amplifiers' points at +-1.5 V lay within 0.7 mV of the line through the inner points, and those at +-2 V at 1.785
-to 1.790 V, where the line would reach 1.87 to 2.13 V. The last two points therefore carry the knee and the
-clipped swing, and the model's codes beyond full scale follow the transistors' own clipping.
+back end then takes its residue past 2 V. The last two points carry the knee and the clipped swing, so the model's
+codes beyond full scale follow the transistors' own clipping. In the model bench of 2026-12-22 at 07:19 (four
+corners, three samples each) the amplifiers gave:
+
+| Corner | +-1.5 V point off the inner line | +-2 V point | Inner line at +-2 V |
+|---|---|---|---|
+| tt | 0.7 mV at most | 1.785 to 1.790 V | 1.87 to 2.13 V |
+| ss_cold | 1.9 mV at most | 1.700 to 1.702 V | 1.87 to 2.13 V |
+| ss_hot | 6.7 mV at most | 1.693 to 1.696 V | 1.87 to 2.13 V |
+| ff_hot | 0.5 mV at most | 1.850 to 1.875 V | 1.87 to 2.13 V |
+
+At ff_hot an amplifier whose offset lowers its line (1.87 V at +2 V) is only entering its clipping at the last
+point.
 
 Stages 2 to 4 take the residue before them as both comparator input and sampled input, and the flash decides on
 three thresholds, a quarter of Vref higher under CAL_SHIFT. kT/C and amplifier noise are estimates, added at each
@@ -76,8 +85,8 @@ The model bench prints three figures beside SNDR and SFDR, each from the calibra
 
 The code-density test converts 32768 samples of a sine of 1.04 times full scale on bin 10813 (3.2999 MHz), with
 the model's noise and the input switch's lag. An odd bin of a power-of-two record spreads the samples evenly in
-phase. The tone passes each end by about 20 LSB, which leaves room for the model's offset (up to 8 LSB in the tt
-samples of the model bench of 2026-12-22 at 07:14).
+phase. The tone passes each end by about 20 LSB, which leaves room for the model's offset. In the model bench of
+2026-12-22 at 07:19 it passed the ends by 13.6 to 30.8 LSB, and the centre codes expected 19.6 hits each.
 
 The measurement takes the hits in the record's lowest and highest codes as the samples beyond the end transitions.
 A fraction p of the record beyond a transition puts it cos(pi p) of the amplitude from the sine's centre, so with
