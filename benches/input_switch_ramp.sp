@@ -51,7 +51,9 @@ BHN 0 sumn i = 1e-3*v(hold)*(v(vcmi) - v(sumn))
 set num_threads=1
 save inp xdut.xu2.bp @m.xdut.xu2.xp.xminp.msky130_fd_pr__nfet_01v8[id]
 tran 0.1n 18n 0 1n
-let unit_ohm = (v(inp) - v(xdut.xu2.bp))/@m.xdut.xu2.xp.xminp.msky130_fd_pr__nfet_01v8[id]
+* A switch that hardly conducts can still carry charge against its drop early in the ramp, which made the
+* ratio negative. Magnitudes keep such a switch's resistance large and positive, as in input_switch.
+let unit_ohm = abs(v(inp) - v(xdut.xu2.bp))/(abs(@m.xdut.xu2.xp.xminp.msky130_fd_pr__nfet_01v8[id]) + 1e-12)
 foreach index 0 1 2 3 4 5 6 7 8 9 10
   let level = 0.4 + $index/10
   meas tran when_{$index} when v(inp)=$&level from=6n
