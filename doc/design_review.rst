@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before any circuit existed, by working concrete cases through it step by step, and the plan
 was fixed before design work began. A second reading of the plan and the specification found three more cases,
 which were then run against the first circuit. The first circuit's own review added the C rows, and the model and
-its benches added the M rows. The table keeps each finding, its fix, and the test or run that covers it. "Pending"
+its benches added the M rows. A review of the built design ran the whole converter with mismatch and added V17 and
+V18. The table keeps each finding, its fix, and the test or run that covers it. "Pending"
 names the row of ``signoff/pending`` that stands for the missing part.
 
 .. list-table::
@@ -255,3 +256,31 @@ names the row of ``signoff/pending`` that stands for the missing part.
      - risks SNDR
      - None yet. The model adds it to every conversion, calibration included, and the SNDR rows hold.
      - Rows sndr and sndr_stretch on the ``model`` bench.
+   * - V17
+     - With mismatch the ends failed on transistors and in the model. The top ramp point (+0.964 V) read 1023 in
+       two of six samples at tt and ff_hot, and in the model -1.063 V read 4 to 8 in eight samples of 12 and
+       +1.063 V read 1018 in four, with 3 to 13 end codes missing from a sine of 1.02 full scale. The stage-1
+       residue met the back end's range exactly at full scale, and the code formula reached its ends only while
+       S was 128 LSB or more.
+     - breaks over-range, missing codes
+     - End units 1 and 8 at 0.883 of a unit and feedback units at 48.5 fF: the gain stays 4, the DAC step is 3%
+       above a quarter of it, S is about 132 LSB and the residue at full scale 0.91 Vref, so the codes reach 0
+       and 1023 with about 12 LSB of back-end range to spare (``doc/notes/residue-headroom.md``). The model's
+       amplifier transfers now run into clipping (ideal residues to +-2 V), so its ends are those of the
+       transistors.
+     - Rows overrange_code and underrange_code on ``cal_ramp`` at every corner; model rows model_overrange,
+       model_underrange and model_missing_codes at every corner and sample; ``make mismatch`` with samples 1 to 3
+       at tt and ff_hot (``doc/mismatch.rst``).
+   * - V18
+     - With mismatch the stored step exceeded the step that the conversions take by 1 to 2.3 LSB (130, 129, 129 and
+       131, 129, 130 LSB read from the weight port at tt and ff_hot against 128 without mismatch). The sequencer's
+       controls changed on the CLK edge, 0.7 ns after it, while P2D held the DAC until 1.8 ns, so the DAC took the
+       next level under the residue that stage 2 was sampling. Mismatch moved the forced residues next to the
+       stage-2 thresholds, where the kick beat the redundancy, always towards the next level.
+     - blocks SNDR and SFDR
+     - Latches in stage 1 pass CAL_EN and CAL_THERM only in sampling and hold them through amplification
+       (``doc/notes/calibration-race.md``). The model needs no term for it. ``cal_ramp`` prints the measured and
+       stored step and the excess over the step that the conversions take.
+     - Row cal_hold (bottom plates held until P2 falls, controls switched on the CLK edge, every corner, three
+       samples): 2,000 mV before the latches, under 0.02 mV after; ``make mismatch`` (``doc/mismatch.rst``).
+

@@ -53,7 +53,8 @@ make test
 `signoff/`: `birpipe.toml` for the converter and `ota1.toml` for the drawn stage-1 amplifier (DRC, LVS and its
 phase margin on the extracted netlist). The whole-converter benches take most of its time (see
 `doc/cpu_time.rst`). `make crossings` runs the blocks' short benches at five corners between the sign-off corners,
-outside CI, and writes `doc/crossings.rst`. `make plots SIGNOFF_RUN="FOLDER ..."` draws the datasheet's plots from
+outside CI, and writes `doc/crossings.rst`. `make mismatch` runs the whole converter's calibration and ramp
+with mismatch samples 1 to 3 at tt and ff_hot, also outside CI, and writes `doc/mismatch.rst`. `make plots SIGNOFF_RUN="FOLDER ..."` draws the datasheet's plots from
 the run folders given, and each plot names the run that made it.
 
 ## Layout of the repository
@@ -68,5 +69,6 @@ the run folders given, and each plot names the run that made it.
 | signoff/ | the sign-off configuration, the locked limits it includes, and the pending list |
 | layout/ | the klayout.db script that draws ota1 |
 | crossings/ | the crossing corners and the report of `make crossings` |
+| mismatch/ | the report of `make mismatch` |
 | tests/ | pytest, planted faults (`tests/faults/`) and the project's own test inputs (`tests/cases/`) |
 | doc/ | datasheet and its plots (`doc/plots.py`), design review, CPU time, design notes |
