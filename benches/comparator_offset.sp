@@ -104,7 +104,7 @@ XF3 vdd vcm clk clk_source rate probe t12 t4 search thr=0.5
 .option klu
 .control
 set num_threads=1
-save vdd t3 t4 t5 t7 t8 t9 t11 t12 t13
+save vdd vrefp vrefn t3 t4 t5 t7 t8 t9 t11 t12 t13
 save xs1c1.d xs1c1.q xs1c2.d xs1c2.q xs1c3.d xs1c3.q xs1c4.d xs1c4.q xs1c5.d xs1c5.q xs1c6.d xs1c6.q xs2c1.d xs2c1.q xs2c2.d xs2c2.q xs2c3.d xs2c3.q
 save xs2c4.d xs2c4.q xs2c5.d xs2c5.q xs2c6.d xs2c6.q xs3c1.d xs3c1.q xs3c2.d xs3c2.q xs3c3.d xs3c3.q xs3c4.d xs3c4.q xs3c5.d xs3c5.q xs3c6.d xs3c6.q
 save xs4c1.d xs4c1.q xs4c2.d xs4c2.q xs4c3.d xs4c3.q xs4c4.d xs4c4.q xs4c5.d xs4c5.q xs4c6.d xs4c6.q xf1.d xf1.q xf2.d xf2.q xf3.d xf3.q
@@ -137,6 +137,14 @@ foreach name s1c1 s1c2 s1c3 s1c4 s1c5 s1c6 s2c1 s2c2 s2c3 s2c4 s2c5 s2c6 s3c1 s3
   end
   let k = k + 1
 end
+* REFERENCE
+* The ladder's current through the host's source resistance lowers VREFP - VREFN at the pins, and every
+* stage's DAC and the full scale take that difference.
+meas tran reference_p find v(vrefp) at=1000n
+meas tran reference_n find v(vrefn) at=1000n
+let reference_v = reference_p - reference_n
+echo "reference_v = $&reference_v"
+
 let offset_mean_mv = mean(offsets)
 let offset_rms_mv = sqrt(mean(offsets^2))
 let offset_sigma_mv = sqrt(mean((offsets - offset_mean_mv)^2)*27/26)

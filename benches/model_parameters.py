@@ -7,7 +7,6 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 BOLTZMANN = 1.380649e-23
-VREF = 1.0                           # VREFP - VREFN in every deck
 DECKS = ("mdac1_caps", "mdac2_caps", "comparator_offset", "input_switch_ramp", "stage1_residue", "stage2_residue")
 STATIC_LEVELS = 13
 SETTLING_STEPS = 4
@@ -175,6 +174,7 @@ def assemble(corner, figures):
         "stage1.noise_v_rms.ktc": "estimate: kT C/Cs^2 of each side from mdac1_caps and stage1_residue",
         "stage1.noise_v_rms.amplifier": "estimate: stage1_residue, .noise from 1 kHz to 10 GHz over the stage gain",
         "flash.thresholds_v": "comparator_offset",
+        "vref_v": "comparator_offset, VREFP - VREFN at the pins with the ladder's current",
     }
     for index in range(3):
         prefix = f"stages.{index}"
@@ -191,7 +191,7 @@ def assemble(corner, figures):
 
     return {
         **corner,
-        "vref_v": VREF,
+        "vref_v": offsets["reference_v"],
         "stage1": stage1,
         "stages": stages,
         "flash": {"thresholds_v": thresholds(offsets, ["f1", "f2", "f3"])},

@@ -55,7 +55,7 @@ def deck_logs():
     for number, name in enumerate(names):
         offsets[f"offset_{name}_mv"] = 1.0
         offsets[f"threshold_{name}_mv"] = 100.0 + number
-    offsets.update(offset_rms_mv=1.0, offset_max_mv=1.0)
+    offsets.update(offset_rms_mv=1.0, offset_max_mv=1.0, reference_v=0.9975)
     logs["comparator_offset"] = printed(offsets)
 
     switch = {}
@@ -115,7 +115,7 @@ def test_every_parameter_is_filled_with_numbers_of_the_right_length():
 
 def test_the_measured_tt_file_has_the_same_form():
     """tests/cases/model_parameters_tt.json is the bench's output of signoff sim at tt without mismatch, 2026-12-22
-    07:09 UTC."""
+    10:28 UTC, with the reference at the pins."""
     parameters = json.loads((mp.ROOT / "tests" / "cases" / "model_parameters_tt.json").read_text())
     check_format(parameters)
     expected = mp.assemble(mp.corner_of_text(HEADER.format(mismatch=1)), figures_of(deck_logs()))
@@ -128,6 +128,7 @@ def test_thresholds_are_mapped_to_their_stage_in_volts():
     assert parameters["stages"][2]["thresholds_v"][5] == pytest.approx(0.123)
     assert parameters["flash"]["thresholds_v"] == pytest.approx([0.124, 0.125, 0.126])
     assert parameters["stage1"]["settling_v"]["error"][0] == pytest.approx(-1e-5)
+    assert parameters["vref_v"] == pytest.approx(0.9975)
 
 
 def test_sources_name_a_bench_for_every_parameter():
