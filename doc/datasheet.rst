@@ -249,11 +249,32 @@ power-down and ota1 phase margin figures as the runs named here.
      - 0.066 to 0.119% at tt
      - schematic
      - 2026-12-21 21:41
+   * - Calibration level held through amplification, bottom-plate movement until P2 falls, three samples
+     - 1 mV
+     - 0.0059 to 0.0133 mV at tt (2,000 mV before the latches)
+     - schematic
+     - 2026-12-22 06:56
+   * - Model: codes at +1.063 V and -1.063 V, missing codes by code density, three samples a corner
+     - 1023, 0, 0
+     - 1023, 0 and 0 in every run
+     - model
+     - 2026-12-22 07:19 to 07:24
+   * - Calibration with mismatch, tt and ff_hot, samples 1 to 3: stored step, step excess, gain and offset error
+     - excess 0.25 LSB
+     - 132 LSB in every sample; -0.22 to -0.05 LSB (tt), -0.25 to +0.07 LSB (ff_hot); +0.26 to +0.56%;
+       -5.8 to +12.8 LSB; ends 1023 and 0
+     - transistors
+     - ``make mismatch`` 2026-12-22 07:27 (``doc/mismatch.rst``)
    * - Logic slack, slow and fast Liberty, 5% derate
      - 0 ns
      - setup 8.271 and 9.328 ns, hold 0.349 and 0.129 ns; no route violation
      - routed logic
      - 2026-12-22 00:29
+
+With the offsets above, the codes 0 and 1023 are reached within 12.8 LSB (25 mV) of the full-scale ends, so an input
+range of -0.975 to +0.975 V differential converts without clipping in every sample run, and inputs beyond
++-1.063 V read 0 and 1023. The SNDR and SFDR rows above predate the model's reference at the pins
+(``doc/notes/model-reference-drop.md``).
 
 The rows still open are in ``signoff/pending``, which CI prints. The crossings between the sign-off corners are in
 ``doc/crossings.rst``, and the CPU time of every bench in ``doc/cpu_time.rst``.
