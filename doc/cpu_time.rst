@@ -182,7 +182,7 @@ The CI run of 2026-12-22 at 11:39 (commit 3ef7eaf, a fresh clone with an empty H
 end figures and its extended amplifier transfers. It took 2,198 s of wall time and 250.8 minutes of CPU time (248.0
 user, 2.8 system) and ended in SIGNOFF PASS for birpipe (36 of 36 rows, three faults caught, 2,168 s) and ota1.
 On two cores the same CPU time would take about 125 minutes. ``make mismatch`` (six ``cal_steps`` runs of 130
-cycles at tt and ff_hot) runs outside CI; its run of 07:27 took about three hours of wall time beside other runs.
+cycles at tt and ff_hot) runs outside CI; its run of 07:27 took 37 minutes of wall time, six runs at once beside one other whole-converter run.
 
 Per cycle at tt
 ---------------
