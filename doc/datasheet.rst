@@ -104,10 +104,11 @@ next wake, because without valid weights the request stays pending. A CAL_REQ ta
 window starts the calibration on the 14th edge, so CODE_VALID then stays low for 27 codes more than the settle
 count alone (the 24 forced conversions and the 3 after them).
 
-In power-down the clocks stop inside, the bias cell, every amplifier and the ladder turn off, and the amplifiers'
-common-mode feedback capacitors are held on their references until two cycles after release. CODE_VALID is low
-in power-down and for 14 cycles after release. With valid weights stored, power-down clears a running or
-pending calibration; the host repeats the request when awake.
+In power-down the analog clocks stop, the bias cell, every amplifier and the ladder turn off, and the amplifiers'
+common-mode feedback capacitors are held on their references until two cycles after release. The digital block
+stays clocked by CLK, which keeps the weights. CODE_VALID is low in power-down and for 14 cycles after release.
+With valid weights stored, power-down clears a running or pending calibration; the host repeats the request when
+awake.
 
 Host duties
 -----------
@@ -179,7 +180,7 @@ power-down and ota1 phase margin figures as the runs named here.
      - 1.68 us at every corner (ff_hot rerun: 1.68 us)
      - transistors
      - CI 19:07; 2026-12-22 00:25
-   * - Power-down current, VDD and reference pins
+   * - Power-down current of the analog blocks, VDD and reference pins
      - 10 uA (ff_hot)
      - 3.57 uA at ff_hot
      - transistors
@@ -288,7 +289,8 @@ the digital block, whose cosimulation model draws no current. We estimate that s
 flip-flops, 10,890 um2 of cells) and OpenSTA reports vectorless power with the tt_025C_1v80 Liberty energies, the
 thermometer inputs toggling at 0.1 to 0.5 per cycle. Flip-flops take 0.09 to 0.11 mW of it. Wiring and the clock
 tree are not included. In power-down the retained logic leaks 6.35 nW by the typical Liberty (flow run of
-2026-12-22 at 00:29).
+2026-12-22 at 00:29). In power-down the flip-flops stay on the running CLK, so their clock power adds to the
+analog blocks' power-down current. It is not included in this figure or in the 3.57 uA.
 
 .. list-table::
    :header-rows: 1

@@ -283,4 +283,10 @@ names the row of ``signoff/pending`` that stands for the missing part.
        stored step and the excess over the step that the conversions take.
      - Row cal_hold (bottom plates held until P2 falls, controls switched on the CLK edge, every corner, three
        samples): 2,000 mV before the latches, under 0.02 mV after; ``make mismatch`` (``doc/mismatch.rst``).
+   * - V19
+     - The datasheet said every clock stops in power-down, yet the logic's 193 flip-flops stay on CLK; the 3.57 uA
+       leaves their clock power out.
+     - misleads hosts
+     - Datasheet and README say so.
+     - No run; documents only.
 

@@ -26,7 +26,8 @@ extracted layout or routed logic) and its run. In short, from `signoff sim` runs
 - SNDR 58.06 dB and SFDR 77.1 dBc at the worst corner and sample (model, ff_hot, 3.3 MHz, after calibration);
 - a transistor-level calibration and 12-point ramp within 0.38 LSB of a straight line at tt (0.72 LSB at the worst
   corner, ss_cold), and 0.91 LSB rms from the model's codes at tt;
-- 3.82 mW at tt, 3.57 uA in power-down at ff_hot, and valid codes 1.68 us after release at every corner;
+- 3.82 mW at tt, 3.57 uA in power-down at ff_hot (analog blocks; the logic's clock power is not included), and
+  valid codes 1.68 us after release at every corner;
 - ota1 drawn, DRC clean and LVS matched, with 73.9 to 78.6 degrees of phase margin extracted;
 - the logic routed with no violation, 8.271 ns of setup and 0.129 ns of hold slack at the worst corner.
 
