@@ -184,6 +184,37 @@ user, 2.8 system) and ended in SIGNOFF PASS for birpipe (36 of 36 rows, three fa
 On two cores the same CPU time would take about 125 minutes. ``make mismatch`` (six ``cal_steps`` runs of 130
 cycles at tt and ff_hot) runs outside CI; its run of 07:27 took 37 minutes of wall time, six runs at once beside one other whole-converter run.
 
+The CI run of 2026-12-23 at 00:17 (commit e40a2f5, which differs from 3ef7eaf only in documents and the pending
+list, a fresh clone beside the shared lock with an empty HOME, nothing else running) ended in SIGNOFF PASS for
+birpipe (36 of 36 rows in 3,096 s, three faults caught in 517 s) and ota1. It took 3,653 s of wall time, 53 s over
+the 60-minute budget, and 405.0 minutes of CPU time (402.1 user, 2.9 system); on two cores that would take about
+203 minutes, beyond CI's 120-minute stop. The whole-converter runs took these minutes of ngspice elapsed time, each
+one thread with all eight cores busy:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - ``wake`` (started 00:21)
+     - 30.7
+     - 34.6
+     - 29.6
+     - 30.0
+   * - ``cal_ramp`` (started 00:26)
+     - 31.3
+     - 32.9
+     - 31.9
+     - 30.2
+
+These eight runs alone took about 251 CPU minutes, as much as the whole CI run of 11:39 on the same netlists, so the
+same decks ran markedly slower; we have not found why. The flow started at 00:56, when the whole-converter runs
+freed their cores, and its 13 minutes ended the rows at 01:09. An earlier run of the same commit at 23:35, in a
+clone with no shared lock beside it, took 3,737 s and 410.9 CPU minutes.
+
 Per cycle at tt
 ---------------
 
