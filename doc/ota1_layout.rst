@@ -48,7 +48,8 @@ Devices
 - The resistors follow the kit's res_high_po geometry (slotted end contacts, each in its own p-tap ring). The MIM
   capacitors have their bottom plate on met3 and the top plate (the schematic's first node) on met4.
 - inv, nor2, nand2, tgate_lvt and tgate_lvt_1 are subcells of the sizes in ``spice/``. The cells of a row share
-  one frame, so their wells, implants and taps merge.
+  one frame, so their wells, implants and taps merge. The well (0.3 um) and the implants (0.125 um) run past both
+  ends of each row to enclose the end taps.
 
 Wiring
 ------
@@ -65,7 +66,10 @@ Checks
 
 ``make layout`` writes the GDS. ``signoff run signoff/ota1.toml`` runs both DRC decks, LVS, the extraction, the
 phase-margin row at the four corners on the extracted netlist and the planted fault
-(``tests/faults/input_pair_body.patch``, which ties the pair's well to VDD and is caught by LVS). In
+(``tests/faults/input_pair_body.patch``, which ties the pair's well to VDD and is caught by LVS). Neither DRC
+deck has the implant enclosure rules nsd.5a and psd.5a (0.125 um of nsdm or psdm around diffusion and tap);
+``tests/test_ota1_implants.py`` checks them on the GDS with klayout.db, in ``make test``
+(``doc/notes/ota1-implant-enclosure.md``). In
 ``signoff/birpipe.toml`` ota1 has its layout key, so every converter bench simulates the extracted ota1.
 
 .. list-table::
@@ -76,7 +80,7 @@ phase-margin row at the four corners on the extracted netlist and the planted fa
      - Run
    * - DRC, KLayout deck and Magic's full rules
      - no violation
-     - ``signoff run signoff/ota1.toml``, 2026-12-21 at 18:14
+     - ``signoff run signoff/ota1.toml``, 2026-12-24 at 20:38 (UTC)
    * - LVS
      - 121 devices and 14 ports match
      - same
@@ -84,17 +88,20 @@ phase-margin row at the four corners on the extracted netlist and the planted fa
      - 15,711 um2
      - same
    * - extracted wiring (ota1.wiring_fF)
-     - 1,316 fF, of which 64 to 66 fF on XA, XB, OUTP and OUTN each
+     - 1,316 fF, of which 61 to 66 fF on XA, XB, OUTP and OUTN each
      - same
    * - phase_margin (``ota1_loop``, at least 55 degrees)
-     - 74.2 (tt), 77.7 (ss_cold), 75.5 (ss_hot), 73.6 (ff_hot) degrees
+     - 74.9 (tt), 78.6 (ss_cold), 76.1 (ss_hot), 73.9 (ff_hot) degrees
      - same
    * - crossover at beta 0.19
-     - 50.3 (tt), 51.2 (ss_cold), 37.6 (ss_hot), 49.5 (ff_hot) MHz
+     - 49.6 (tt), 50.4 (ss_cold), 37.2 (ss_hot), 48.9 (ff_hot) MHz
      - same
    * - phase margin at beta 1, for information
-     - 56.5 (tt), 64.8 (ss_cold), 59.8 (ss_hot), 49.5 (ff_hot) degrees
+     - 60.5 (tt), 68.5 (ss_cold), 63.9 (ss_hot), 53.7 (ff_hot) degrees
      - same
+   * - implant enclosure, nsd.5a and psd.5a
+     - no violation
+     - ``python3 -m pytest tests/test_ota1_implants.py``, 2026-12-24
 
 The converter's benches that reach ota1 were run on the extracted ota1 from ``signoff/birpipe.toml`` (commit
 977fda9), the rest of the converter on its schematics:
@@ -125,5 +132,5 @@ The converter's benches that reach ota1 were run on the extracted ota1 from ``si
        18:27, ss_cold at 18:37
 
 The schematic gave 64.5 degrees for the output loop at ss_cold, so the layout costs that loop 4 degrees there.
-The crossover at ss_hot, 37.6 MHz, is below the plan's budget of 40 MHz. Settling was run at tt only, and
+The crossover at ss_hot, 37.2 MHz, is below the plan's budget of 40 MHz. Settling was run at tt only, and
 ``cal_ramp`` and ``wake`` were not run on the extracted ota1.

@@ -455,12 +455,15 @@ def draw_cells(cells, y):
         drops += [(x + pin_x[pin], y + cell_top, net) for pin, net in names.items()]
         x += width
         height = max(height, y + cell_top)
-    # The well runs past both ends of the row to enclose the end taps.
-    well = layout.layer(*NWELL)
-    band = db.Region(top.begin_shapes_rec(well)) & db.Region(db.Box(grid(-1), grid(y), grid(x + 1), grid(height)))
-    for polygon in band.merged().each():
-        edge = polygon.bbox()
-        top.shapes(well).insert(db.Box(edge.left - 300, edge.bottom, edge.right + 300, edge.top))
+    # The cells draw their taps to the cell edge so that neighbours merge; the well (0.3 um) and the
+    # implants (0.125 um) run past both ends of the row to enclose the end taps.
+    for layer, reach in ((NWELL, 0.3), (NSDM, 0.125), (PSDM, 0.125)):
+        index = layout.layer(*layer)
+        row = db.Region(db.Box(grid(-1), grid(y - 0.1), grid(x + 1), grid(height)))
+        band = db.Region(top.begin_shapes_rec(index)) & row
+        for polygon in band.merged().each():
+            edge = polygon.bbox()
+            top.shapes(index).insert(db.Box(edge.left - grid(reach), edge.bottom, edge.right + grid(reach), edge.top))
     return drops, height
 
 
