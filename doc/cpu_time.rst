@@ -133,7 +133,8 @@ tt work:
 ota1 layout
 -----------
 
-``make layout`` draws ota1 in 0.8 s. Measured one check at a time with ``signoff run signoff/ota1.toml --only``
+``make layout`` draws ota1 in 0.8 s. ``tests/test_ota1_implants.py`` (nsd.5a and psd.5a on the drawn GDS) took 0.32 s
+in pytest on 2026-12-24, with the GDS already drawn. Measured one check at a time with ``signoff run signoff/ota1.toml --only``
 (2026-12-21 at 18:16), the DRC took 15.7 s of CPU (KLayout deck and Magic's full rules), LVS 3.9 s and the
 extraction 3.9 s. The whole ``signoff run signoff/ota1.toml`` at 18:14, with ``ota1_loop`` at the four corners and
 the planted layout fault, took 24 s of wall time and 65 s of CPU.
@@ -214,6 +215,36 @@ These eight runs alone took about 251 CPU minutes, as much as the whole CI run o
 same decks ran markedly slower; we have not found why. The flow started at 00:56, when the whole-converter runs
 freed their cores, and its 13 minutes ended the rows at 01:09. An earlier run of the same commit at 23:35, in a
 clone with no shared lock beside it, took 3,737 s and 410.9 CPU minutes.
+
+The CI run of 2026-12-24 at 20:40 UTC (commit ada46ad, which differs from 42db166 only in ota1's implants at the
+row ends, a test and documents, with the extracted ota1 netlist equal byte for byte; a fresh clone beside the shared
+lock with an empty HOME, nothing else running) ended in SIGNOFF PASS for birpipe (36 of 36 rows in 4,192 s, three
+faults caught in 1,049 s) and ota1. It took 5,315 s of wall time, 1,715 s over the 60-minute budget, and 570.3
+minutes of CPU time (565.7 user, 4.7 system); on two cores that would take about 285 minutes, beyond CI's
+120-minute stop. The whole-converter runs took these minutes of ngspice elapsed time, each one thread with all
+eight cores busy:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - ``wake`` (started 20:47)
+     - 41.4
+     - 46.9
+     - 41.3
+     - 40.4
+   * - ``cal_ramp`` (started 20:54)
+     - 42.5
+     - 44.5
+     - 42.2
+     - 40.1
+
+These eight runs took about 339 CPU minutes, a third more than the same decks on the same netlists at 00:17 on
+2026-12-23; nothing else ran on the machine, and we have not found why. The flow ran from 21:34 to 21:51.
 
 Per cycle at tt
 ---------------
